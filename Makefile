@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG ?= signoff/coldstart.toml
+BENCH ?= top
+CORNER ?= tt
+APT_PACKAGES := make patch rsync git
+
+.PHONY: setup main test pytest signoff bench plot clean
+
+setup:
+	@if command -v apt-get >/dev/null 2>&1; then \
+	  apt-get update -qq && apt-get install -y -qq $(APT_PACKAGES) >/dev/null; fi
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# whole circuit at the typical corner, with its plot
+main: setup
+	signoff sim $(CONFIG) top --corner tt
+	$(PYTHON) -m measure.plot build/signoff/coldstart.sim.top/spec/top/tt/top.raw doc/top_tt.png
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config || status=1; done; exit $$status
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

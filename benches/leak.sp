@@ -1,0 +1,28 @@
+cs_chain input current with STOP high, storage node held at 0.75 V
+.include $ROOT/cells/cs_chain.spice
+
+* generator
+vteg teg 0 pwl(0 0 10u {vdd})
+rteg teg vin 10
+
+* stop raised after the pump has run, as at the start of a hold
+vstop ready 0 pwl(0 0 300u 0 301u 0.75)
+rstop ready stop 10k
+
+xdut vin stop vout 0 cs_chain
+
+* storage node held
+vhold hold 0 0.75
+rhold hold vout 1k
+
+.save i(vteg)
+.tran 10u 2m
+
+.control
+run
+meas tran input avg i(vteg) from=1.5m to=2m
+let core_leak_na = -input * 1e9
+echo "core_leak_na = $&core_leak_na"
+.endc
+
+.end

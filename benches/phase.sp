@@ -1,0 +1,56 @@
+cs_chain non-overlap of the pump phases, storage node held at 0.75 V
+.include $ROOT/cells/cs_chain.spice
+
+* generator
+vteg teg 0 pwl(0 0 10u {vdd})
+rteg teg vin 10
+
+* ring left free running
+rstop stop 0 10k
+
+xdut vin stop vout 0 cs_chain
+
+* storage node held
+vhold hold 0 0.75
+rhold hold vout 1k
+
+.control
+save v(vin) v(xdut.ph1) v(xdut.ph2)
+
+* short runs, doubled until phase 1 has risen four times
+let probe = 100u
+let rises = 0
+while (rises lt 4) & (probe lt 20m)
+  tran $&probe $&probe
+  let half = vecmax(v(vin)) / 2
+  let high = v(xdut.ph1) gt half
+  let last = length(high) - 1
+  let start = high[1,last] * (1 - high[0,last - 1])
+  let rises = mean(start) * last
+  let span = probe
+  let probe = probe * 2
+end
+
+* pump settling, then 40 periods in the second half of the record
+let period = span / 4
+if rises ge 4
+  meas tran rise2 when v(xdut.ph1)=half rise=2
+  meas tran rise3 when v(xdut.ph1)=half rise=3
+  let period = rise3 - rise2
+end
+let finish = 80 * period
+if finish lt span
+  let finish = span
+end
+let resolution = finish / 2000
+tran $&resolution $&finish
+
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let vin = v(vin)
+set wr_singlescale
+set wr_vecnames
+wrdata phase.txt ph1 ph2 vin
+.endc
+
+.end

@@ -1,0 +1,41 @@
+.subckt cs_phase VIN CLK STOP P1 P2 VSS
+
+* clock inverter
+xpi CLKB CLK VIN VIN sg13_lv_pmos w=0.8u l=1u
+xni CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=12u
+
+* nor 1
+xp1s p1s STOP VIN VIN sg13_lv_pmos w=1.6u l=1u
+xp1c p1c CLK p1s VIN sg13_lv_pmos w=1.6u l=1u
+xp1d P1 D2 p1c VIN sg13_lv_pmos w=1.6u l=1u
+xn1c P1 CLK VSS VSS sg13_lv_nmos w=0.3u l=1u
+xn1d P1 D2 VSS VSS sg13_lv_nmos w=0.3u l=1u
+xn1s P1 STOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* nor 2
+xp2s p2s STOP VIN VIN sg13_lv_pmos w=1.6u l=1u
+xp2c p2c CLKB p2s VIN sg13_lv_pmos w=1.6u l=1u
+xp2d P2 D1 p2c VIN sg13_lv_pmos w=1.6u l=1u
+xn2c P2 CLKB VSS VSS sg13_lv_nmos w=0.3u l=1u
+xn2d P2 D1 VSS VSS sg13_lv_nmos w=0.3u l=1u
+xn2s P2 STOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* feedback delay 1
+xpd1a e1 P1 VIN VIN sg13_lv_pmos w=0.8u l=1u
+xnd1a e1 P1 VSS VSS sg13_lv_nmos w=0.15u l=12u
+xpd1b D1 e1 VIN VIN sg13_lv_pmos w=0.8u l=1u
+xnd1b D1 e1 VSS VSS sg13_lv_nmos w=0.15u l=12u
+
+* feedback delay 2
+xpd2a e2 P2 VIN VIN sg13_lv_pmos w=0.8u l=1u
+xnd2a e2 P2 VSS VSS sg13_lv_nmos w=0.15u l=12u
+xpd2b D2 e2 VIN VIN sg13_lv_pmos w=0.8u l=1u
+xnd2b D2 e2 VSS VSS sg13_lv_nmos w=0.15u l=12u
+
+* wire loads
+xw1 CLKB VSS cparasitic c=2f
+xw2 e1 VSS cparasitic c=2f
+xw3 e2 VSS cparasitic c=2f
+xw4 D1 VSS cparasitic c=2f
+xw5 D2 VSS cparasitic c=2f
+.ends cs_phase
