@@ -5,7 +5,7 @@ BENCH ?= top
 CORNER ?= tt
 APT_PACKAGES := make patch rsync git
 
-.PHONY: setup main test pytest signoff bench plot clean
+.PHONY: setup main test pytest signoff bench savelist clean
 
 setup:
 	@if command -v apt-get >/dev/null 2>&1; then \
@@ -28,6 +28,9 @@ signoff:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+savelist:
+	$(PYTHON) -m measure.savelist cells > benches/stress_nodes.inc
 
 clean:
 	rm -rf build

@@ -21,7 +21,8 @@ save v(vin) v(xdut.ph1) v(xdut.ph2)
 let probe = 100u
 let rises = 0
 while (rises lt 4) & (probe lt 20m)
-  tran $&probe $&probe
+  let step = probe / 1000
+  tran $&step $&probe
   let half = vecmax(v(vin)) / 2
   let high = v(xdut.ph1) gt half
   let last = length(high) - 1
@@ -42,8 +43,10 @@ let finish = 80 * period
 if finish lt span
   let finish = span
 end
+* a step limit of a hundredth of a period, because longer steps end in "timestep too small" at ss_cold
 let resolution = finish / 2000
-tran $&resolution $&finish
+let longest = period / 100
+tran $&resolution $&finish 0 $&longest
 
 let ph1 = v(xdut.ph1)
 let ph2 = v(xdut.ph2)

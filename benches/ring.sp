@@ -27,32 +27,45 @@ xr02 ph02 0 cparasitic c=20f
 xr11 ph11 0 cparasitic c=20f
 xr12 ph12 0 cparasitic c=20f
 
-.save v(vin0) v(ph01) v(ph11)
-.tran 1u 600u
-
 .control
-run
-let half = v(vin0)[length(v(vin0))-1]/2
-let ta = 0
-let tb = 0
-let tc = 0
-let td = 0
-meas tran ta when v(ph01)=$&half rise=3
-meas tran tb when v(ph01)=$&half rise=8
-meas tran tc when v(ph11)=$&half rise=3
-meas tran td when v(ph11)=$&half rise=8
+save v(vin0) v(ph01) v(ph11)
+
+* short runs, doubled until both rings show twelve rises after the input edge
+let settle = 15u
+let probe = 40u
+let count = 0
+while (count lt 12) & (probe lt 40m)
+  let resolution = probe / 1000
+  tran $&resolution $&probe
+  let half = vecmax(v(vin0)) / 2
+  let last = length(time) - 1
+  let after = time[1,last] gt settle
+  let high = v(ph01) gt half
+  let rises0 = mean(high[1,last] * (1 - high[0,last - 1]) * after) * last
+  let high = v(ph11) gt half
+  let rises1 = mean(high[1,last] * (1 - high[0,last - 1]) * after) * last
+  let count = rises0
+  if rises1 lt count
+    let count = rises1
+  end
+  let probe = probe * 2
+end
+
+* ten periods after the edge
 let f0 = 0
 let f30 = 0
-if tb > ta
-  let f0 = 5/(tb-ta)
+if count ge 12
+  meas tran ta when v(ph01)=$&half td=$&settle rise=1
+  meas tran tb when v(ph01)=$&half td=$&settle rise=11
+  meas tran tc when v(ph11)=$&half td=$&settle rise=1
+  meas tran td when v(ph11)=$&half td=$&settle rise=11
+  let f0 = 10 / (tb - ta)
+  let f30 = 10 / (td - tc)
 end
-if td > tc
-  let f30 = 5/(td-tc)
-end
-let freq_khz = f0/1e3
+let freq_khz = f0 / 1e3
 let ratio = 0
 if f0 > 0
-  let ratio = f30/f0
+  let ratio = f30 / f0
 end
 echo "freq_khz = $&freq_khz"
 echo "freq_ratio_30mv = $&ratio"

@@ -27,8 +27,10 @@ xpa3 A3 B3 OUT3 OUT3 sg13_lv_pmos w=8u l=0.5u
 xpb3 B3 A3 OUT3 OUT3 sg13_lv_pmos w=8u l=0.5u
 xca3 A3 PH1 cap_cmim w=25.8u l=25.8u
 xcb3 B3 PH2 cap_cmim w=25.8u l=25.8u
-* ring and buried layer on the stage output, the highest static node of the stage
-xiso3 OUT2 OUT3 VSS isolbox w=5u l=6u
+* Both box n-wells sit on VOUT, which never goes below VSS and stays above the p-wells once VOUT
+* exceeds the input. The stage output dips below the stage input in every non-overlap gap, so
+* an n-well on OUT3 forward-biased the kit's box diode, which is modelled for reverse bias only.
+xiso3 OUT2 VOUT VSS isolbox w=5u l=6u
 
 * stage 4
 xna4 A4 B4 OUT3 OUT3 sg13_lv_nmos w=0.5u l=2u

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -237,3 +239,11 @@ def test_plot_writes_a_png(tmp_path):
     write_raw(tmp_path / "top.raw", ["time", "v(vout)", "v(ready)"], np.column_stack([time, time, 0 * time]))
     plot_closed_loop(tmp_path / "top.raw", tmp_path / "top.png")
     assert (tmp_path / "top.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_committed_save_list_matches_the_cells():
+    from measure.savelist import save_lines, stress_nodes
+
+    root = Path(__file__).resolve().parents[1]
+    committed = (root / "benches" / "stress_nodes.inc").read_text().splitlines()
+    assert committed[1:] == save_lines(stress_nodes(root / "cells"))
