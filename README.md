@@ -14,7 +14,20 @@ A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold fr
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `signoff sim signoff/coldstart.toml BENCH --corner CORNER` on the schematic. No layout or model exists yet. Rows that are blank have not been measured, and signoff/pending gives the reason for each.
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring frequency (kHz) | ring | 20 to 30 at ss_cold (plan) | 120.4 | 20.3 | 548.4 |
+| ring frequency ratio, STOP at 30 mV | ring | at least 0.9 | 1.0004 | 1.0000 | 1.0002 |
+| non-overlap gap (%) | phase | at least 2 | 6.46 | 7.15 | 4.26 |
+| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 4.63 | 2.60 | 3.89 |
+| core leakage, STOP high (nA) | leak | at most 10 at tt | 4.59 | | |
+| net pump current at 0.9 V (nA) | pump | at least 1.5 | 25.7 | | |
+| READY thresholds, hysteresis | detect | 0.6 to 0.9 V, 40 to 150 mV | | | |
+| READY cycles, peak, hold power | top | 2 cycles, 1.2 V, 15 nW | | | |
+| start-up time | startup | 30 ms | | | |
+
 
 ## Signal interface
 
@@ -67,7 +80,7 @@ signoff/coldstart.toml holds every locked row of the specification and the proje
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. CI_TIME
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. The whole CI run has not been timed yet; the plan expects about 15 minutes and 30 at most.
 
 ## Open items
 
