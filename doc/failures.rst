@@ -13,7 +13,7 @@ Cause
    The n-well of each box was tied to the stage output. The stage output dips below the stage input (the p-well) in every non-overlap gap, so the box diode was forward-biased, and the kit's isolbox model is meant for reverse bias only.
 
 Fix
-   Not fixed yet. The n-well of the boxes of stages 3 and 4 now goes to the higher of the stage input and VOUT through a cross-coupled PMOS pair, but the top and startup benches at tt still stop in the same diode (at 1.0 ms and 1.3 ms). The other way the plan allows, upper stages of PMOS only, has not been tried.
+   Not fixed yet. The n-wells of the boxes of stages 3 and 4 now sit on VOUT, but the top bench (from the 0.5 V preset) still stops in the stage-3 box diode at 1.0 ms at tt, and the startup bench (from 0 V, where VOUT lies below the p-wells) at 1.3 ms. A well switch taking the higher of the stage input and VOUT, and upper stages of PMOS only, have not been run in the closed loop.
 
 Ring bench too long at ff_hot
 -----------------------------
