@@ -13,9 +13,12 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # whole circuit at the typical corner, with its plot
+# --at gives one run, where each row variant at tt would otherwise run the bench again
+# the plot is drawn even when a row misses, and the target then fails
 main: setup
-	signoff sim $(CONFIG) top --corner tt
-	$(PYTHON) -m measure.plot build/signoff/coldstart.sim.top/spec/top/tt/top.raw doc/top_tt.png
+	signoff sim $(CONFIG) top --corner tt --at vdd=0.3; status=$$?; \
+	$(PYTHON) -m measure.plot build/signoff/coldstart.sim.top/spec/top/tt_vdd_0.3/top.raw doc/top_tt.png \
+	  && exit $$status
 
 test: setup pytest signoff
 

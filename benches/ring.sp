@@ -52,8 +52,6 @@ while (count lt 12) & (probe lt 40m)
 end
 
 * ten periods after the edge
-let f0 = 0
-let f30 = 0
 if count ge 12
   meas tran ta when v(ph01)=$&half td=$&settle rise=1
   meas tran tb when v(ph01)=$&half td=$&settle rise=11
@@ -61,13 +59,12 @@ if count ge 12
   meas tran td when v(ph11)=$&half td=$&settle rise=11
   let f0 = 10 / (tb - ta)
   let f30 = 10 / (td - tc)
-end
-let freq_khz = f0 / 1e3
-let ratio = 0
-if f0 > 0
+  let freq_khz = f0 / 1e3
   let ratio = f30 / f0
+  echo "freq_khz = $&freq_khz"
+  echo "freq_ratio_30mv = $&ratio"
+else
+  echo "ring: $&count rises after the edge, twelve needed, so no frequency"
 end
-echo "freq_khz = $&freq_khz"
-echo "freq_ratio_30mv = $&ratio"
 .endc
 .end

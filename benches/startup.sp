@@ -11,16 +11,34 @@ xdut vin vout ready 0 coldstart
 xstore vout 0 cap_cmim w=115.45u l=115.45u
 iload vout 0 dc 0.5n
 
-.save v(vin) v(vout) v(ready)
-.tran 5u 60m uic
+* READY against half of VOUT, its logic threshold, for the stops only, armed once VOUT has passed
+* 0.3 V so that the kick of the input edge on READY at 0 V stops nothing
+bsense rel 0 v=v(vout) > 0.3 ? v(ready)-0.5*v(vout) : -0.2
+
+.save v(vin) v(vout) v(ready) v(rel)
+
+* as in the closed-loop bench: shunt of 1e15 and steps of at most 0.5 us for the detector
+.option rshunt=1e15
+.tran 5u 60m 0 0.5u uic
 
 .control
 * stop once READY has risen and fallen again, past the peak
-stop when v(ready) > 0.45
+* 110000 points bound the run where READY never rises, since the ring then runs through all 60 ms;
+* they cover about 25 ms of pumping at ss_cold and take about 9 CPU-minutes at tt
+* each resume follows a stop that was met before the end, so no second run starts
+let tstop = 60m
+let budget = 110000
+stop when v(rel) > 0.1
+stop after $&budget
 run
-delete all
-stop when v(ready) < 0.1
-resume
+let last = length(time) - 1
+if (time[last] < tstop - 1u) & (last < budget - 1) & (v(rel)[last] > 0.1)
+  delete all
+  stop when v(rel) < -0.1
+  stop after $&budget
+  resume
+end
+unlet last
 write startup.raw
 .endc
 .end

@@ -13,27 +13,54 @@ iload vout 0 dc 0.5n
 
 .ic v(vout)=0.5
 
+* READY against half of VOUT, its logic threshold, for the stops only
+bsense rel 0 v=v(ready)-0.5*v(vout)
+.save v(rel)
+
 * pump and detector nodes, for the device stress
 .include $ROOT/benches/stress_nodes.inc
 
-.tran 5u 60m
+* the closed loop with the PTAT detector stopped with "timestep too small" without a shunt, and a
+* lower shunt moves the detector's picoampere reference branch
+.option rshunt=1e15
+
+* with the 5 us default cap the loop stopped with "timestep too small" in the stage-3 box diode as
+* READY fell, so steps are capped at 0.5 us
+.tran 5u 60m 0 0.5u
 
 .control
 * stop at the third rise of READY
-stop when v(ready) > 0.45
+* 80000 points bound the run where READY never rises, since the ring then runs through all 60 ms;
+* they take about 7 CPU-minutes at tt
+* delete all also drops the saves, and a resume after the run has ended starts a new run that
+* saves every node, so each resume follows a stop that was met before the end
+let tstop = 60m
+let budget = 80000
+let sense = 1
+let edges = 0
+stop when v(rel) > 0.1
+stop after $&budget
 run
-delete all
-stop when v(ready) < 0.1
-resume
-delete all
-stop when v(ready) > 0.45
-resume
-delete all
-stop when v(ready) < 0.1
-resume
-delete all
-stop when v(ready) > 0.45
-resume
+while edges < 4
+  let last = length(time) - 1
+  if (time[last] > tstop - 1u) | (last > budget - 2)
+    break
+  end
+  if sense * v(rel)[last] < 0.1
+    break
+  end
+  delete all
+  if sense > 0
+    stop when v(rel) < -0.1
+  else
+    stop when v(rel) > 0.1
+  end
+  stop after $&budget
+  let sense = -sense
+  let edges = edges + 1
+  resume
+end
+unlet last
 write top.raw
 .endc
 .end

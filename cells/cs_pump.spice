@@ -27,10 +27,12 @@ xpa3 A3 B3 OUT3 OUT3 sg13_lv_pmos w=8u l=0.5u
 xpb3 B3 A3 OUT3 OUT3 sg13_lv_pmos w=8u l=0.5u
 xca3 A3 PH1 cap_cmim w=25.8u l=25.8u
 xcb3 B3 PH2 cap_cmim w=25.8u l=25.8u
-* Both box n-wells sit on VOUT, which never goes below VSS and stays above the p-wells once VOUT
-* exceeds the input. The stage output dips below the stage input in every non-overlap gap, so
-* an n-well on OUT3 forward-biased the kit's box diode, which is modelled for reverse bias only.
-xiso3 OUT2 VOUT VSS isolbox w=5u l=6u
+* Each box's n-well is tied to its own p-well (the stage input), so the p-well to n-well diode has
+* no voltage across it and the n-well to substrate diode is reverse-biased by the stage input from
+* 0 V upwards. On VOUT the n-well lay below the p-well whenever VOUT was below the stage input (at
+* every start from 0 V). The closed-loop stop near 1 ms at tt came with and without the boxes, so
+* forward bias of a box was not its cause (doc/failures.rst).
+xiso3 OUT2 OUT2 VSS isolbox w=5u l=6u
 
 * stage 4
 xna4 A4 B4 OUT3 OUT3 sg13_lv_nmos w=0.5u l=2u
@@ -39,7 +41,8 @@ xpa4 A4 B4 VOUT VOUT sg13_lv_pmos w=8u l=0.5u
 xpb4 B4 A4 VOUT VOUT sg13_lv_pmos w=8u l=0.5u
 xca4 A4 PH1 cap_cmim w=25.8u l=25.8u
 xcb4 B4 PH2 cap_cmim w=25.8u l=25.8u
-xiso4 OUT3 VOUT VSS isolbox w=5u l=6u
+* n-well on its own p-well, as in stage 3
+xiso4 OUT3 OUT3 VSS isolbox w=5u l=6u
 
 * pump node and stage output wires
 xwa1 A1 VSS cparasitic c=2f

@@ -9,8 +9,9 @@ CORE = "xdut.xchain.xcore."
 
 
 def ready_edges(columns):
+    """Counted READY rises, the number of chatter rises, and the falls."""
     relative = columns["v(ready)"] - 0.5 * columns["v(vout)"]
-    return ready_cycles(columns["time"], relative, 0.0, READY_BAND)
+    return ready_cycles(columns["time"], relative, columns["v(vout)"], 0.0, READY_BAND)
 
 
 def input_power(columns):
@@ -23,7 +24,11 @@ def stress(folder, raw_columns):
     Nodes inside the clock core that were not saved run from VIN, so they are taken as lying
     between VSS and the highest VIN of the run.
     """
-    text = "\n".join((folder / name).read_text() for name in ("cells.spice", "run.sp"))
+    paths = [folder / name for name in ("cells.spice", "run.sp")]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)}: no such file, so the devices are unknown")
+    text = "\n".join(path.read_text() for path in paths)
     subcircuits, top = parse(text)
     devices = flatten(subcircuits, top)
     voltages = {name[2:-1]: values for name, values in raw_columns.items() if name.startswith("v(")}

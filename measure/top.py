@@ -9,14 +9,13 @@ from .waveform import MeasureError, average, emit, load_raw, raw_variables, run_
 def main():
     folder = run_folder()
     raw = folder / "top.raw"
-    if not raw.is_file():
-        raise MeasureError(f"{raw}: no such file")
     names = sorted(set(saved_voltages(raw_variables(raw))) | {"v(vin)", "v(vout)", "v(ready)", "i(vteg)"})
     columns = load_raw(raw, names)
     time = columns["time"]
 
-    cycles, rises, _ = ready_edges(columns)
-    emit("ready_cycles", cycles)
+    rises, chatter, _ = ready_edges(columns)
+    emit("ready_cycles", max(rises.size - 1, 0))
+    emit("ready_chatter", chatter)
     emit("peak_v", np.max(columns["v(vout)"]))
     worst, device = stress(folder, columns)
     print(f"stress device: {device}")
@@ -26,7 +25,7 @@ def main():
     if rises.size >= 3:
         emit("hold_power_nw", average(time, input_power(columns), rises[0], rises[2]) * 1e9)
     else:
-        print(f"hold power not measured: {rises.size} READY rises, three needed", file=sys.stderr)
+        print(f"hold power not measured: {rises.size} counted READY rises, three needed", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -36,8 +36,8 @@ def load_columns(path, names):
     return _checked({name: data[:, header.index(name)] for name in ["time", *names]}, path)
 
 
-def load_raw(path, names):
-    """Read the named vectors of an ngspice binary raw file of one real transient plot."""
+def _raw_header(path):
+    """Bytes, variable names, point count and data offset of an ngspice binary raw file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -50,12 +50,21 @@ def load_raw(path, names):
         count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
         start = header.index("Variables:") + 1
-    except (StopIteration, ValueError):
+        variables = [line.split()[1].lower() for line in header[start:start + count]]
+    except (StopIteration, ValueError, IndexError):
         raise MeasureError(f"{path}: header without variable or point count") from None
+    if len(variables) != count:
+        raise MeasureError(f"{path}: {len(variables)} variables where {count} were announced")
     if any(line.startswith("Flags:") and "complex" in line for line in header):
         raise MeasureError(f"{path}: complex data")
-    variables = [line.split()[1].lower() for line in header[start:start + count]]
-    values = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    return blob, variables, points, marker + len(b"Binary:\n")
+
+
+def load_raw(path, names):
+    """Read the named vectors of an ngspice binary raw file of one real transient plot."""
+    blob, variables, points, offset = _raw_header(path)
+    count = len(variables)
+    values = np.frombuffer(blob[offset:], dtype="<f8")
     if values.size < count * points:
         raise MeasureError(f"{path}: {values.size} values where {count * points} were announced")
     table = values[:count * points].reshape(points, count)
@@ -68,11 +77,7 @@ def load_raw(path, names):
 
 
 def raw_variables(path):
-    blob = Path(path).read_bytes()
-    header = blob[:blob.find(b"Binary:\n")].decode("latin-1").splitlines()
-    start = header.index("Variables:") + 1
-    count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-    return [line.split()[1].lower() for line in header[start:start + count]]
+    return _raw_header(path)[1]
 
 
 def _checked(columns, path):
@@ -154,15 +159,26 @@ def phase_gap(time, phase1, phase2, level):
     return 100.0 * min(gaps) / period, 1.0 / period
 
 
-def ready_cycles(time, ready, level, band=0.0):
-    """Rises of READY and the number of whole hysteresis cycles after the first rise."""
+def ready_cycles(time, ready, vout, level, band=0.0, drop=0.04):
+    """Rises of READY that start a hysteresis cycle, the other rises, and the falls.
+
+    The first rise always counts. A later rise counts only when READY has fallen since the last
+    counted rise and VOUT has sagged by at least drop from its value at that rise, so chatter
+    near a threshold is not taken for a cycle.
+    """
     rises = crossings(time, ready, level, "rise", band)
     falls = crossings(time, ready, level, "fall", band)
-    cycles = 0
-    for previous, rise in zip(rises[:-1], rises[1:]):
-        if np.any((falls > previous) & (falls < rise)):
-            cycles += 1
-    return cycles, rises, falls
+    counted = []
+    for rise in rises:
+        if counted:
+            last = counted[-1]
+            fell = np.any((falls > last) & (falls < rise))
+            inside = vout[(time > last) & (time < rise)]
+            lowest = min(np.min(inside, initial=np.inf), np.interp(rise, time, vout))
+            if not fell or np.interp(last, time, vout) - lowest < drop:
+                continue
+        counted.append(rise)
+    return np.array(counted), rises.size - len(counted), falls
 
 
 def emit(name, value):

@@ -1,9 +1,12 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure import netlist, startup, top
+from measure import netlist, phase, pump, startup, top
 from measure.waveform import (
     MeasureError, average, crossings, load_columns, load_raw, phase_gap, ready_cycles,
     whole_period_average,
@@ -18,6 +21,33 @@ def square_phases(period, gap1, gap2, periods=8, points=2000):
     phase1 = (share < high).astype(float)
     phase2 = ((share >= high + gap1) & (share < 2 * high + gap1)).astype(float)
     return time, phase1, phase2
+
+
+def piecewise(knots, time):
+    """Piecewise-linear signal through (time, value) knots, sampled at time."""
+    points, values = zip(*knots)
+    return np.interp(time, points, values)
+
+
+def grid_with(knots, stop, step, dense=(), fine=None):
+    """A time grid of step, finer inside the dense spans, holding every knot time."""
+    parts = [np.arange(0.0, stop, step), [stop], [point for point, _ in knots if point <= stop]]
+    parts += [np.arange(start, end, fine) for start, end in dense]
+    time = np.unique(np.round(np.concatenate(parts), 12))
+    return time[(time >= 0) & (time <= stop)]
+
+
+def figures(captured):
+    """The "name = number" lines of a post step's output."""
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in captured.splitlines() if " = " in line)}
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = [" ".join(names)]
+    rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(rows) + "\n")
 
 
 def write_raw(path, names, table):
@@ -99,16 +129,46 @@ def test_whole_period_average_needs_two_periods():
 
 def test_ready_cycles_counts_whole_cycles_after_the_first_rise():
     time = np.linspace(0, 10, 10001)
-    ready = (((time > 1) & (time < 2)) | ((time > 4) & (time < 5)) | (time > 7)).astype(float)
-    cycles, rises, falls = ready_cycles(time, ready, 0.5)
-    assert cycles == 2
+    high = ((time > 1) & (time < 2)) | ((time > 4) & (time < 5)) | (time > 7)
+    vout = 0.75 - 0.1 * ~high
+    rises, chatter, falls = ready_cycles(time, high.astype(float), vout, 0.5)
     assert rises == pytest.approx([1, 4, 7], abs=2e-3)
+    assert chatter == 0
     assert falls == pytest.approx([2, 5], abs=2e-3)
+
+
+@pytest.mark.parametrize("sag, counted", [(0.045, 2), (0.035, 1)])
+def test_ready_cycles_count_a_rise_only_after_vout_sagged_40_mv(sag, counted):
+    time = np.linspace(0, 10, 10001)
+    high = ((time > 1) & (time < 3)) | (time > 6)
+    vout = 0.75 - sag * np.clip(1 - np.abs(time - 4.5), 0, 1)
+    rises, chatter, _ = ready_cycles(time, high.astype(float), vout, 0.5)
+    assert (rises.size, chatter) == (counted, 2 - counted)
+
+
+@pytest.mark.parametrize("first, lowest, second, counted", [(0.75, 0.72, 0.78, 1), (0.78, 0.735, 0.75, 2)])
+def test_ready_cycles_measure_the_sag_from_the_counted_rise(first, lowest, second, counted):
+    time = np.linspace(0, 10, 10001)
+    high = ((time > 1) & (time < 3)) | (time > 6)
+    vout = piecewise([(0, first), (1, first), (4.5, lowest), (6, second), (10, second)], time)
+    rises, chatter, _ = ready_cycles(time, high.astype(float), vout, 0.5)
+    assert (rises.size, chatter) == (counted, 2 - counted)
+
+
+def test_ready_cycles_need_a_fall_between_counted_rises():
+    # the first rise stays inside the band, so READY never falls before the second
+    time = np.linspace(0, 10, 10001)
+    ready = piecewise([(0, 0), (0.9, 0), (1.0, 0.52), (1.1, 0.52), (1.2, 0), (6, 0), (6.1, 1), (10, 1)], time)
+    vout = 0.75 - 0.1 * ((time > 2) & (time < 5))
+    rises, chatter, falls = ready_cycles(time, ready, vout, 0.5, band=0.05)
+    assert rises == pytest.approx([0.9 + 0.1 * 0.5 / 0.52], abs=1e-4)
+    assert (chatter, falls.size) == (1, 0)
 
 
 def test_ready_that_never_falls_has_no_cycle():
     time = np.linspace(0, 10, 1001)
-    assert ready_cycles(time, (time > 1).astype(float), 0.5)[0] == 0
+    rises, chatter, _ = ready_cycles(time, (time > 1).astype(float), 0.5 + 0 * time, 0.5)
+    assert (rises.size, chatter) == (1, 0)
 
 
 # files
@@ -125,6 +185,10 @@ def test_columns_read_and_fail_clearly(tmp_path):
     garbled.write_text(" time ph1\n 0 1\n 1 nonsense\n 2 3\n")
     with pytest.raises(MeasureError, match="unparsed"):
         load_columns(garbled, ["ph1"])
+    unfinished = tmp_path / "unfinished.txt"
+    unfinished.write_text(" time ph1\n 0 1\n 1 nan\n 2 3\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        load_columns(unfinished, ["ph1"])
     backwards = tmp_path / "backwards.txt"
     backwards.write_text(" time ph1\n 0 1\n 2 1\n 1 1\n")
     with pytest.raises(MeasureError, match="increase"):
@@ -200,36 +264,320 @@ def test_device_stress_bounds_or_refuses_unsaved_nodes():
 
 # closed-loop figures
 
-def test_startup_figures_from_a_known_record(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 10e-3, 10001)
-    vout = np.minimum(time / 8e-3, 0.8)
-    vout = np.where(time > 9e-3, 0.8 - (time - 9e-3) * 200, vout)
-    ready = np.where(time < 6.4e-3, 0.01 + 0.0 * time, 0.0)
-    ready = np.where((time >= 6.4e-3) & (time < 9.6e-3), vout, ready)
-    table = np.column_stack([time, 0.3 * np.ones_like(time), vout, ready])
-    write_raw(tmp_path / "startup.raw", ["time", "v(vin)", "v(vout)", "v(ready)"], table)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    startup.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["t_preset_ms"]) == pytest.approx(4.0, abs=0.01)
-    assert float(printed["t_ready_ms"]) == pytest.approx(6.4, abs=0.01)
-    assert float(printed["ready_false_mv"]) == pytest.approx(10.0, abs=0.1)
-    assert float(printed["peak_v"]) == pytest.approx(0.8, abs=1e-3)
+MS = 1e-3
+
+# top record: VOUT preset to 0.5 V, bursts while READY is low
+TOP_VOUT = [(0, 0.5), (1.0, 0.75), (1.1, 0.78), (3.0, 0.63), (3.5, 0.75), (3.8, 0.72),
+            (3.9, 0.75), (4.3, 0.70), (4.5, 0.75), (4.6, 0.76)]
+# READY as a share of VOUT, with 10 us edges, chatter after the first rise, a rise after a
+# 30 mV sag that is no cycle, and a dip after the third rise that stays inside the band
+TOP_READY = [(0, 0), (1.000, 0), (1.010, 1), (1.020, 1), (1.025, 0), (1.030, 0), (1.035, 1),
+             (1.040, 1), (1.045, 0), (1.050, 0), (1.055, 1), (3.000, 1), (3.010, 0), (3.500, 0),
+             (3.510, 1), (3.800, 1), (3.810, 0), (3.900, 0), (3.910, 1), (4.300, 1), (4.310, 0),
+             (4.500, 0), (4.510, 1), (4.550, 1), (4.555, 0.46), (4.560, 1), (4.6, 1)]
+TOP_BURSTS = [(0.0, 1.0), (3.0, 3.5), (3.8, 3.9), (4.3, 4.5)]
+
+TOP_CELLS = """
+.subckt cs_core vin ph1 vss
+xn ph1 n1 vss vss sg13_lv_nmos w=1u l=1u
+.ends
+.subckt cs_pump ph1 out vss
+xc1 a b cap_cmim w=10u l=10u
+xw a vss cparasitic c=1f
+.ends
+.subckt cs_chain vin vout vss
+xcore vin ph1 vss cs_core
+xpump ph1 vout vss cs_pump
+.ends
+.subckt cs_detect vout ready vss
+xd vout vss cap_cmim w=5u l=5u
+.ends
+"""
 
 
-def test_startup_fails_when_ready_never_rises(tmp_path, monkeypatch):
-    time = np.linspace(0, 1e-3, 11)
-    write_raw(tmp_path / "startup.raw", ["time", "v(vin)", "v(vout)", "v(ready)"],
-              np.column_stack([time, time, time, 0 * time]))
+def teg_current():
+    """Input current, 40 nA in a burst and 5 nA in a hold, with 1 us steps."""
+    knots = [(0, -40e-9)]
+    for start, end in TOP_BURSTS:
+        if start > 0:
+            knots += [(start, -5e-9), (start + 0.001, -40e-9)]
+        knots += [(end, -40e-9), (end + 0.001, -5e-9)]
+    return knots + [(10.0, -5e-9)]
+
+
+def write_top(folder, stop=4.6, chain_first=True, drop=()):
+    current = teg_current()
+    knots = TOP_VOUT + TOP_READY + current
+    dense = [(start - 0.002, end + 0.002) for start, end in TOP_BURSTS + [(1.0, 1.06), (4.54, 4.57)]]
+    time = grid_with(knots, stop, 0.02, dense, 0.001)
+    vout = piecewise(TOP_VOUT, time)
+    swing = 0.3 * np.sin(2 * np.pi * time / 0.013)
+    columns = {
+        "time": time * MS,
+        "v(vin)": piecewise([(0, 0), (0.01, 0.3), (stop, 0.3)], time),
+        "v(vout)": vout,
+        "v(ready)": vout * piecewise(TOP_READY, time),
+        "i(vteg)": piecewise(current, time),
+        "v(xdut.xchain.ph1)": 0.1 + 0.1 * np.sign(np.sin(2 * np.pi * time / 0.01)),
+        # pump nodes moving together, 0.25 V apart
+        "v(xdut.xchain.xpump.a)": 0.45 + swing,
+        "v(xdut.xchain.xpump.b)": 0.2 + swing,
+    }
+    for name in drop:
+        del columns[name]
+    write_raw(folder / "top.raw", list(columns), np.column_stack(list(columns.values())))
+    order = ["xchain vin vout 0 cs_chain", "xdetect vout ready 0 cs_detect"]
+    body = "\n".join(order if chain_first else order[::-1])
+    cells = TOP_CELLS + f".subckt coldstart vin vout ready vss\n{body.replace(' 0 ', ' vss ')}\n.ends\n"
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text("top\nvteg teg 0 pwl(0 0 10u 0.3)\nrteg teg vin 10\n"
+                                   "xdut vin vout ready 0 coldstart\n.tran 5u 60m\n.end\n")
+
+
+@pytest.mark.parametrize("chain_first", [True, False])
+def test_top_figures_from_a_known_record(tmp_path, monkeypatch, capsys, chain_first):
+    write_top(tmp_path, chain_first=chain_first)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError, match="never rose"):
-        startup.main()
+    top.main()
+    output = capsys.readouterr().out
+    printed = figures(output)
+    assert printed["ready_cycles"] == 2
+    assert printed["ready_chatter"] == 3
+    assert printed["t_ready_ms"] == pytest.approx(1.005, abs=1e-4)
+    assert printed["peak_v"] == pytest.approx(0.78, abs=1e-4)
+    # the detector capacitor at the peak, not the pump capacitor between co-moving nodes
+    assert printed["stress_v"] == pytest.approx(0.78, abs=1e-4)
+    assert "stress device: xdut.xdetect.xd" in output
+    # 0.8 ms of burst at 12 nW and 2.7 ms of hold at 1.5 nW, first to third counted rise
+    assert printed["hold_power_nw"] == pytest.approx(3.9, rel=2e-3)
+
+
+def test_top_leaves_out_hold_power_before_the_third_counted_rise(tmp_path, monkeypatch, capsys):
+    write_top(tmp_path, stop=4.4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    top.main()
+    captured = capsys.readouterr()
+    printed = figures(captured.out)
+    assert (printed["ready_cycles"], printed["ready_chatter"]) == (1, 3)
+    assert "hold_power_nw" not in printed
+    assert "2 counted READY rises" in captured.err
+
+
+def test_top_core_nodes_are_bounded_by_the_input(tmp_path, monkeypatch, capsys):
+    write_top(tmp_path)
+    cells = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(cells.replace("xd vout vss", "xd vout vout"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    top.main()
+    output = capsys.readouterr().out
+    # ph1 swings 0 to 0.2 V and the unsaved n1 is granted 0 to 0.3 V, the highest VIN
+    assert figures(output)["stress_v"] == pytest.approx(0.3, abs=1e-4)
+    assert "stress device: xdut.xchain.xcore.xn" in output
 
 
 def test_top_fails_without_its_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="no such file"):
         top.main()
+
+
+@pytest.mark.parametrize("name", ["i(vteg)", "v(xdut.xchain.xpump.b)"])
+def test_top_fails_on_a_missing_vector(tmp_path, monkeypatch, name):
+    write_top(tmp_path, drop=[name])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no vector|not saved"):
+        top.main()
+
+
+@pytest.mark.parametrize("name", ["cells.spice", "run.sp"])
+def test_top_fails_without_the_run_netlist(tmp_path, monkeypatch, name):
+    write_top(tmp_path)
+    (tmp_path / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such file"):
+        top.main()
+
+
+def test_top_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    write_top(tmp_path)
+    raw = tmp_path / "top.raw"
+    raw.write_bytes(raw.read_bytes().replace(b"No. Points:", b"No. Pints:"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="header"):
+        top.main()
+
+
+# start-up record: VOUT climbs 0.1 V/ms from 0 V, READY rises at 0.75 V and falls at 0.63 V
+STARTUP_VOUT = [(0, 0), (7.5, 0.75), (8.0, 0.85), (10.0, 0.62)]
+READY_FALL = 8.0 + (0.85 - 0.63) / 0.115
+
+
+def startup_ready(near, far):
+    """READY before its rise: a bump of near mV where VOUT is 0.72 V, one of far mV at 0.2 V,
+    and a creep to 0.2 V within 20 mV of the rising threshold, which does not count."""
+    return [(0, 0.01), (1.95, 0.01), (2.0, far / 1e3), (2.05, 0.01), (7.15, 0.01), (7.2, near / 1e3),
+            (7.25, 0.01), (7.30, 0.01), (7.49, 0.2)]
+
+
+def write_startup(folder, vout_knots=STARTUP_VOUT, ready_knots=None, stop=10.0, bumps=(25, 18)):
+    """READY follows ready_knots, or when none are given rises at 7.5 ms with VOUT."""
+    share = [(0, 0), (7.49, 0), (7.5, 1), (READY_FALL, 1), (READY_FALL + 0.01, 0), (20.0, 0)]
+    knots = ready_knots or startup_ready(*bumps)
+    time = grid_with(vout_knots + knots + share, stop, 0.01, [(7.1, 7.6), (9.8, 10.0)], 0.001)
+    vout = piecewise(vout_knots, time)
+    ready = piecewise(knots, time)
+    if ready_knots is None:
+        ready = np.where(time < 7.5, piecewise(knots + [(7.5, 0.75)], time), vout * piecewise(share, time))
+    vin = piecewise([(0, 0), (0.01, 0.3), (stop, 0.3)], time)
+    table = np.column_stack([time * MS, vin, vout, ready])
+    write_raw(folder / "startup.raw", ["time", "v(vin)", "v(vout)", "v(ready)"], table)
+
+
+@pytest.mark.parametrize("near, far", [(25, 18), (18, 25)])
+def test_startup_figures_from_a_known_record(tmp_path, monkeypatch, capsys, near, far):
+    write_startup(tmp_path, bumps=(near, far))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup.main()
+    printed = figures(capsys.readouterr().out)
+    assert printed["t_preset_ms"] == pytest.approx(5.0, abs=1e-4)
+    # READY passes half of VOUT 0.318 of the way up its 10 us edge from 0.2 V
+    assert printed["t_ready_ms"] == pytest.approx(7.49318, abs=1e-4)
+    assert printed["ready_false_mv"] == pytest.approx(25.0, abs=0.01)
+    assert printed["peak_v"] == pytest.approx(0.85, abs=1e-4)
+
+
+def test_startup_prints_the_preset_time_when_ready_never_rises(tmp_path, monkeypatch, capsys):
+    # READY creeps to 0.1 V while VOUT stalls at 0.55 V
+    vout = [(0, 0), (5.5, 0.55), (10.0, 0.55)]
+    write_startup(tmp_path, vout, [(0, 0.0), (6.0, 0.0), (9.0, 0.1)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup.main()
+    captured = capsys.readouterr()
+    assert figures(captured.out) == pytest.approx({"t_preset_ms": 5.0}, abs=1e-4)
+    assert "READY never rose" in captured.err
+
+
+def test_startup_fails_when_vout_never_reaches_the_preset(tmp_path, monkeypatch, capsys):
+    vout = [(0, 0), (4.5, 0.45), (10.0, 0.45)]
+    write_startup(tmp_path, vout, [(0, 0.0), (10.0, 0.1)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="t_preset_ms"):
+        startup.main()
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_startup_leaves_out_the_peak_before_ready_falls(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, stop=9.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup.main()
+    captured = capsys.readouterr()
+    assert set(figures(captured.out)) == {"t_preset_ms", "t_ready_ms", "ready_false_mv"}
+    assert "peak_v" in captured.err
+
+
+@pytest.mark.parametrize("stalled, status", [(False, 0), (True, 1)])
+def test_startup_exit_status_follows_the_preset_time(tmp_path, stalled, status):
+    vout = [(0, 0), (4.5, 0.45 if stalled else 0.55), (10.0, 0.45 if stalled else 0.55)]
+    write_startup(tmp_path, vout, [(0, 0.0), (10.0, 0.0)])
+    root = Path(__file__).resolve().parents[1]
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "measure.startup"], cwd=root, capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode == status
+    assert ("t_preset_ms" in figures(result.stdout)) == (not stalled)
+
+
+def test_startup_fails_without_its_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such file"):
+        startup.main()
+
+
+# pump record: 1 nA out of the storage node, a 30 nA spike for a tenth of each 10 us period,
+# sampled finely through the spike, after a settling current that has gone by half the record
+def write_pump(folder, periods=40):
+    period = 10e-6
+    spike = [(0, -1e-9), (0.02, 29e-9), (0.10, 29e-9), (0.12, -1e-9)]
+    time = []
+    for index in range(periods):
+        shares = np.concatenate([np.arange(0, 0.12, 0.002), np.arange(0.12, 1.0, 0.04), [0.12, 0.5, 0.52]])
+        time.append((index + np.unique(shares)) * period)
+    time = np.concatenate(time + [[periods * period]])
+    phase = (time / period) % 1.0
+    inet = piecewise(spike + [(1.0, -1e-9)], phase)
+    inet += 50e-9 * np.clip(1 - time / (15 * period), 0, None)
+    ph1 = 0.3 * piecewise([(0, 0), (0.5, 0), (0.52, 1), (0.9, 1), (0.92, 0), (1, 0)], phase)
+    vin = piecewise([(0, 0), (10e-6, 0.3), (1, 0.3)], time)
+    write_columns(folder / "pump.txt", {"time": time, "inet": inet, "ph1": ph1, "vin": vin})
+
+
+def test_pump_net_current_over_whole_periods(tmp_path, monkeypatch, capsys):
+    write_pump(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pump.main()
+    assert figures(capsys.readouterr().out)["net_na"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_pump_fails_on_a_missing_or_stopped_clock(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such file"):
+        pump.main()
+    write_pump(tmp_path, periods=2)
+    with pytest.raises(MeasureError, match="clock rises"):
+        pump.main()
+    text = (tmp_path / "pump.txt").read_text()
+    (tmp_path / "pump.txt").write_text(text.replace("ph1", "phi", 1))
+    with pytest.raises(MeasureError, match="no column"):
+        pump.main()
+
+
+# phase record: 50 % crossings of 0.15 V with edges a fiftieth of a period long, overlapping
+# phases at 80 kHz while settling, then gap1 and gap2 at 100 kHz
+def phase_knots(start, period, gap1, gap2, periods):
+    high = (1 - gap1 - gap2) / 2
+    edge = 0.01 * period
+    ph1, ph2 = [], []
+    for index in range(periods):
+        origin = start + index * period
+        for knots, rise, fall in ((ph1, 0, high), (ph2, high + gap1, 2 * high + gap1)):
+            rise, fall = origin + rise * period, origin + fall * period
+            knots += [(rise - edge, 0), (rise + edge, 0.3), (fall - edge, 0.3), (fall + edge, 0)]
+    return ph1, ph2
+
+
+def write_phase(folder, gap1, gap2):
+    early1, early2 = phase_knots(1e-6, 12.5e-6, -0.01, -0.01, 8)
+    late1, late2 = phase_knots(101e-6, 10e-6, gap1, gap2, 12)
+    stop = 221e-6
+    steps = np.resize([0.02e-6, 0.07e-6], 5000)
+    time = np.unique(np.concatenate([np.cumsum(steps), [0.0, stop], [point for point, _ in early1 + early2 + late1 + late2]]))
+    time = time[time <= stop]
+    ph1 = piecewise([(0, 0)] + early1 + late1 + [(stop, 0)], time)
+    ph2 = piecewise([(0, 0)] + early2 + late2 + [(stop, 0)], time)
+    vin = piecewise([(0, 0), (10e-6, 0.3), (stop, 0.3)], time)
+    write_columns(folder / "phase.txt", {"time": time, "ph1": ph1, "ph2": ph2, "vin": vin})
+
+
+@pytest.mark.parametrize("gap1, gap2", [(0.03, 0.05), (0.05, 0.03)])
+def test_phase_gap_and_frequency_after_settling(tmp_path, monkeypatch, capsys, gap1, gap2):
+    write_phase(tmp_path, gap1, gap2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    phase.main()
+    printed = figures(capsys.readouterr().out)
+    assert printed["gap_pct"] == pytest.approx(3.0, abs=0.02)
+    assert printed["freq_khz"] == pytest.approx(100.0, rel=1e-4)
+
+
+def test_phase_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such file"):
+        phase.main()
+    write_phase(tmp_path, 0.03, 0.05)
+    lines = (tmp_path / "phase.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "phase.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        phase.main()
 
 
 def test_plot_writes_a_png(tmp_path):

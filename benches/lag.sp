@@ -1,0 +1,111 @@
+power-good detector lag, delay at the closed-loop slope and supply current
+.include $ROOT/cells/cs_core.spice
+
+* 1 fA per volt on every node: the detector's picoampere nodes stop the run without it, and
+* a lower shunt moves them
+.option rshunt=1e15
+
+* thresholds of this sample, taken from the 100 V/s pass
+.param rise = 0.72
+.param fall = 0.64
+.param pass = 1
+.param middle = {(rise + fall) / 2}
+
+* first pass: 100 V/s up from 0 V and down again
+vfirst first 0 pwl(0 0 10m 1.0 11m 1.0 17m 0.4)
+rfirst first vout {pass == 1 ? 1meg : 1e15}
+
+* second pass: 10 V/s over 80 mV around each threshold, holds at mid-hysteresis with READY high and low
+.param t1 = {(rise - 0.04) / 100}
+.param t2 = {t1 + 8m}
+.param t3 = {t2 + (rise + 0.04 - middle) / 100}
+.param t4 = {t3 + 1m}
+.param t5 = {t4 + (middle - fall - 0.04) / 100}
+.param t6 = {t5 + 8m}
+.param t7 = {t6 + (middle - fall + 0.04) / 100}
+.param t8 = {t7 + 1m}
+vsecond second 0 pwl(0 0 {t1} {rise - 0.04} {t2} {rise + 0.04} {t3} {middle} {t4} {middle}
++ {t5} {fall + 0.04} {t6} {fall - 0.04} {t7} {middle} {t8} {middle})
+rsecond second vout {pass == 2 ? 100k : 1e15}
+
+* closed-loop slope at 400 mV input near the rising threshold, from the pump at each temperature,
+* switched onto VOUT after the low hold
+bfast fast 0 v = time < {t8} ? {middle} : min({middle} + (temper > 50 ? 12.1e3 : (temper < 10 ? 2.6e3 : 6.8e3)) * (time - {t8}), 1.1)
+vgate gate 0 pwl(0 0 {t8 - 1u} 0 {t8} {pass == 2 ? 1 : 0})
+sfast fast vout gate 0 fastpath
+.model fastpath sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+xstore vout 0 cap_cmim w=115.4u l=115.4u
+
+* detector with its supply current sensed
+vsense vout supply 0
+xdut supply ready 0 cs_detect
+
+* ready load: stop inputs of the core, its supply at VSS so the ring stays still
+xcore 0 ready ph1 ph2 0 cs_core
+xroute ready 0 cparasitic c=10f
+
+.save v(vout) v(ready) i(vsense)
+
+.control
+tran 10u 17m 0 1u
+let edge = v(ready) - v(vout)/2
+meas tran t_up when edge=0 rise=1 td=3m
+meas tran t_down when edge=0 fall=1 td=11m
+meas tran rise_v find v(vout) at=t_up
+meas tran fall_v find v(vout) at=t_down
+
+set rise = $&rise_v
+set fall = $&fall_v
+alterparam rise = $rise
+alterparam fall = $fall
+alterparam pass = 2
+reset
+
+* the second pass's times, as its source has them
+let rise_v = $rise
+let fall_v = $fall
+let middle = (rise_v + fall_v) / 2
+let hold_high = (rise_v - 0.04) / 100 + 8m + (rise_v + 0.04 - middle) / 100 + 1m
+let hold_low = hold_high + (middle - fall_v - 0.04) / 100 + 8m + (middle - fall_v + 0.04) / 100 + 1m
+let finish = hold_low + 300u
+set hold_high = $&hold_high
+set hold_low = $&hold_low
+tran 10u $&finish 0 1u
+
+let rise_v = $rise
+let fall_v = $fall
+let edge = v(ready) - v(vout)/2
+meas tran t_slow_up when edge=0 rise=1 td=3m
+meas tran t_slow_down when edge=0 fall=1 td=3m
+meas tran rise_slow find v(vout) at=t_slow_up
+meas tran fall_slow find v(vout) at=t_slow_down
+let lag_rise_mv = (rise_v - rise_slow) * 1000
+let lag_fall_mv = (fall_slow - fall_v) * 1000
+
+* supply over the second half of each hold
+let hold_high = $hold_high
+let hold_low = $hold_low
+let from_high = hold_high - 0.5m
+let from_low = hold_low - 0.5m
+meas tran high_level avg v(ready) from=$&from_high to=$&hold_high
+meas tran low_level avg v(ready) from=$&from_low to=$&hold_low
+meas tran supply_high avg i(vsense) from=$&from_high to=$&hold_high
+meas tran supply_low avg i(vsense) from=$&from_low to=$&hold_low
+let supply_high_na = supply_high * 1e9
+let supply_low_na = supply_low * 1e9
+
+* delay from the rising threshold to READY at VOUT/2, at the closed-loop slope
+meas tran t_cross when v(vout)=$&rise_v rise=1 td=$&hold_low
+meas tran t_ready when edge=0 rise=1 td=$&hold_low
+let delay_us = (t_ready - t_cross) * 1e6
+
+echo "lag_rise_mv = $&lag_rise_mv"
+echo "lag_fall_mv = $&lag_fall_mv"
+echo "ready_in_high_hold_v = $&high_level"
+echo "ready_in_low_hold_v = $&low_level"
+echo "supply_high_na = $&supply_high_na"
+echo "supply_low_na = $&supply_low_na"
+echo "delay_us = $&delay_us"
+.endc
+.end
