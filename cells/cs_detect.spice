@@ -111,7 +111,9 @@ xl3c L3 NBF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xp4 READY O3 VOUT VOUT sg13_lv_pmos w=0.5u l=0.5u
 * longer than the other stages: holds READY at VSS while VOUT is still below 0.2 V
 xn4 READY O3 L4 VSS sg13_lv_nmos w=0.5u l=0.5u
-xl4a L4 VSS VSS VSS sg13_lv_nmos w=2u l=10u
+* limit biased from the tap, tens of nA at tt: READY carries 100 fF and must fall within tens of
+* microseconds at ss_cold, where a zero-vgs limit gives 16 pA
+xl4a L4 TAP VSS VSS sg13_lv_nmos w=2u l=10u
 xl4b L4 NB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xl4c L4 NBF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
