@@ -5,9 +5,10 @@ power-good detector thresholds at 100 V/s
 * a lower shunt moves them
 .option rshunt=1e15
 
-* storage node ramped through 1 MOhm, up from 0 V and down again
+* storage node ramped through 100 kOhm, up from 0 V and down again, so that the detector's current
+* bends the ramp by a few percent at most
 vramp ramp 0 pwl(0 0 10m 1.0 11m 1.0 17m 0.4)
-rramp ramp vout 1meg
+rramp ramp vout 100k
 xstore vout 0 cap_cmim w=115.4u l=115.4u
 
 xdut vout ready 0 cs_detect

@@ -13,7 +13,7 @@ power-good detector lag, delay at the closed-loop slope and supply current
 
 * first pass: 100 V/s up from 0 V and down again
 vfirst first 0 pwl(0 0 10m 1.0 11m 1.0 17m 0.4)
-rfirst first vout {pass == 1 ? 1meg : 1e15}
+rfirst first vout {pass == 1 ? 100k : 1e15}
 
 * second pass: 10 V/s over 80 mV around each threshold, holds at mid-hysteresis with READY high and low
 .param t1 = {(rise - 0.04) / 100}

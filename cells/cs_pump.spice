@@ -27,11 +27,7 @@ xpa3 A3 B3 OUT3 OUT3 sg13_lv_pmos w=8u l=0.5u
 xpb3 B3 A3 OUT3 OUT3 sg13_lv_pmos w=8u l=0.5u
 xca3 A3 PH1 cap_cmim w=25.8u l=25.8u
 xcb3 B3 PH2 cap_cmim w=25.8u l=25.8u
-* Each box's n-well is tied to its own p-well (the stage input), so the p-well to n-well diode has
-* no voltage across it and the n-well to substrate diode is reverse-biased by the stage input from
-* 0 V upwards. On VOUT the n-well lay below the p-well whenever VOUT was below the stage input (at
-* every start from 0 V). The closed-loop stop near 1 ms at tt came with and without the boxes, so
-* forward bias of a box was not its cause (doc/failures.rst).
+* box n-well on its own p-well, so neither box diode can forward-bias from 0 V
 xiso3 OUT2 OUT2 VSS isolbox w=5u l=6u
 
 * stage 4
