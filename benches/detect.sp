@@ -5,9 +5,9 @@ power-good detector thresholds at 100 V/s
 * a lower shunt moves them
 .option rshunt=1e15
 
-* storage node ramped through 100 kOhm, up from 0 V and down again, so that the detector's current
-* bends the ramp by a few percent at most
-vramp ramp 0 pwl(0 0 10m 1.0 11m 1.0 17m 0.4)
+* storage node ramped through 100 kOhm, so that the detector's current bends the ramp by a few
+* percent at most, quickly to 0.45 V and then at 100 V/s up to 1.0 V and down again
+vramp ramp 0 pwl(0 0 1m 0.45 6.5m 1.0 7m 1.0 12.5m 0.45)
 rramp ramp vout 100k
 xstore vout 0 cap_cmim w=115.4u l=115.4u
 
@@ -17,19 +17,21 @@ xdut vout ready 0 cs_detect
 xcore 0 ready ph1 ph2 0 cs_core
 xroute ready 0 cparasitic c=10f
 
-* a 1 us step limit: longer steps stop the run at the regenerative edge under mismatch
-.tran 10u 17m 0 1u
+* a 0.5 us step limit: 1 us stopped some mismatch samples at the falling edge at ff_hot
+.tran 10u 12.5m 0 0.5u
 .save v(vout) v(ready)
 
 .control
 run
 let edge = v(ready) - v(vout)/2
 
-* edges armed once VOUT has passed 0.3 V, past the detector's power-up
-meas tran t_up when edge=0 rise=1 td=3m
-meas tran t_down when edge=0 fall=1 td=11m
-meas tran rise_v find v(vout) at=t_up
-meas tran fall_v find v(vout) at=t_down
+* edges armed once VOUT has passed 0.45 V, past the detector's power-up
+meas tran t_up when edge=0 rise=1 td=1m
+meas tran t_down when edge=0 fall=1 td=7m
+meas tran vout_up find v(vout) at=t_up
+meas tran vout_down find v(vout) at=t_down
+let rise_v = vout_up
+let fall_v = vout_down
 let hyst_mv = (rise_v - fall_v) * 1000
 
 * ramp slope on VOUT within 10 mV of each threshold
@@ -39,8 +41,8 @@ meas tran t_rise1 when v(vout)=$&below rise=1
 meas tran t_rise2 when v(vout)=$&above rise=1
 let above = fall_v + 0.01
 let below = fall_v - 0.01
-meas tran t_fall1 when v(vout)=$&above fall=1 td=11m
-meas tran t_fall2 when v(vout)=$&below fall=1 td=11m
+meas tran t_fall1 when v(vout)=$&above fall=1 td=7m
+meas tran t_fall2 when v(vout)=$&below fall=1 td=7m
 let error_rise = abs(0.02 / (t_rise2 - t_rise1) / 100 - 1) * 100
 let error_fall = abs(0.02 / (t_fall2 - t_fall1) / 100 - 1) * 100
 let slope_error_pct = max(error_rise, error_fall)

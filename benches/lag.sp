@@ -11,12 +11,12 @@ power-good detector lag, delay at the closed-loop slope and supply current
 .param pass = 1
 .param middle = {(rise + fall) / 2}
 
-* first pass: 100 V/s up from 0 V and down again
-vfirst first 0 pwl(0 0 10m 1.0 11m 1.0 17m 0.4)
+* first pass: quickly to 0.45 V, then 100 V/s up to 1.0 V and down again, as in the detect bench
+vfirst first 0 pwl(0 0 1m 0.45 6.5m 1.0 7m 1.0 12.5m 0.45)
 rfirst first vout {pass == 1 ? 100k : 1e15}
 
-* second pass: 10 V/s over 80 mV around each threshold, holds at mid-hysteresis with READY high and low
-.param t1 = {(rise - 0.04) / 100}
+* second pass: quickly to 0.45 V, then 10 V/s over 80 mV around each threshold, holds at mid-hysteresis with READY high and low
+.param t1 = {1m + (rise - 0.49) / 100}
 .param t2 = {t1 + 8m}
 .param t3 = {t2 + (rise + 0.04 - middle) / 100}
 .param t4 = {t3 + 1m}
@@ -24,7 +24,7 @@ rfirst first vout {pass == 1 ? 100k : 1e15}
 .param t6 = {t5 + 8m}
 .param t7 = {t6 + (middle - fall + 0.04) / 100}
 .param t8 = {t7 + 1m}
-vsecond second 0 pwl(0 0 {t1} {rise - 0.04} {t2} {rise + 0.04} {t3} {middle} {t4} {middle}
+vsecond second 0 pwl(0 0 1m 0.45 {t1} {rise - 0.04} {t2} {rise + 0.04} {t3} {middle} {t4} {middle}
 + {t5} {fall + 0.04} {t6} {fall - 0.04} {t7} {middle} {t8} {middle})
 rsecond second vout {pass == 2 ? 100k : 1e15}
 
@@ -48,12 +48,14 @@ xroute ready 0 cparasitic c=10f
 .save v(vout) v(ready) i(vsense)
 
 .control
-tran 10u 17m 0 1u
+tran 10u 12.5m 0 0.5u
 let edge = v(ready) - v(vout)/2
-meas tran t_up when edge=0 rise=1 td=3m
-meas tran t_down when edge=0 fall=1 td=11m
-meas tran rise_v find v(vout) at=t_up
-meas tran fall_v find v(vout) at=t_down
+meas tran t_up when edge=0 rise=1 td=1m
+meas tran t_down when edge=0 fall=1 td=7m
+meas tran vout_up find v(vout) at=t_up
+meas tran vout_down find v(vout) at=t_down
+let rise_v = vout_up
+let fall_v = vout_down
 
 set rise = $&rise_v
 set fall = $&fall_v
@@ -66,18 +68,18 @@ reset
 let rise_v = $rise
 let fall_v = $fall
 let middle = (rise_v + fall_v) / 2
-let hold_high = (rise_v - 0.04) / 100 + 8m + (rise_v + 0.04 - middle) / 100 + 1m
+let hold_high = 1m + (rise_v - 0.49) / 100 + 8m + (rise_v + 0.04 - middle) / 100 + 1m
 let hold_low = hold_high + (middle - fall_v - 0.04) / 100 + 8m + (middle - fall_v + 0.04) / 100 + 1m
 let finish = hold_low + 300u
 set hold_high = $&hold_high
 set hold_low = $&hold_low
-tran 10u $&finish 0 1u
+tran 10u $&finish 0 0.5u
 
 let rise_v = $rise
 let fall_v = $fall
 let edge = v(ready) - v(vout)/2
-meas tran t_slow_up when edge=0 rise=1 td=3m
-meas tran t_slow_down when edge=0 fall=1 td=3m
+meas tran t_slow_up when edge=0 rise=1 td=1m
+meas tran t_slow_down when edge=0 fall=1 td=1m
 meas tran rise_slow find v(vout) at=t_slow_up
 meas tran fall_slow find v(vout) at=t_slow_down
 let lag_rise_mv = (rise_v - rise_slow) * 1000

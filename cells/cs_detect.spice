@@ -1,7 +1,7 @@
 .subckt cs_detect VOUT READY VSS
 
 * divider, nine equal diodes, tap at 2/9
-* 6 um2 each: the tap moves 1.5 mV at 1 sigma, and the chain carries 20 pA at 0.65 V ss_cold
+* 6 um2 each for matching, 11 pA at 0.6 V ss_cold
 xd1 D1 D1 VOUT VOUT sg13_lv_pmos w=12u l=0.5u
 xd2 D2 D2 D1 D1 sg13_lv_pmos w=12u l=0.5u
 xd3 D3 D3 D2 D2 sg13_lv_pmos w=12u l=0.5u
@@ -23,7 +23,7 @@ xcb5 TAP VSS cap_cmim w=6u l=6u
 xcb6 TAP VSS cap_cmim w=6u l=6u
 
 * ptat pair: one unit on the tap against 39 units on VSS, mirror 1:4, trip at n Ut ln(39 x 4)
-* 0.5/40 units: 20 um2 for 1 mV of offset, drains light on the mirror gate
+* 1/20 units: 20 um2 for about 1 mV of offset, and a low current density at ff_hot
 xa O1 TAP S VSS sg13_lv_nmos w=1u l=20u
 xb1 MG VSS S VSS sg13_lv_nmos w=1u l=20u
 xb2 MG VSS S VSS sg13_lv_nmos w=1u l=20u
@@ -66,7 +66,7 @@ xb36 MG VSS SW VSS sg13_lv_nmos w=1u l=20u
 xb37 MG VSS SW VSS sg13_lv_nmos w=1u l=20u
 xb38 MG VSS SW VSS sg13_lv_nmos w=1u l=20u
 xb39 MG VSS SW VSS sg13_lv_nmos w=1u l=20u
-* short channel: a long switch leaks enough at ff_hot to keep the units half connected
+* short channel: high threshold, so the cut units stay cut at ff_hot
 xsw SW O3 S VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * mirror 1:4, so the reference branch carries a fifth of the tail and outruns the mirror gate's charge
@@ -80,8 +80,8 @@ xm4 O1 MG VOUT VOUT sg13_lv_pmos w=2u l=1.5u
 xt0 S VSS VSS VSS sg13_lv_nmos w=2u l=10u
 xt1 S VSS VSS VSS sg13_lv_nmos w=2u l=10u
 xt2 S VSS VSS VSS sg13_lv_nmos w=2u l=10u
-xt3 S NB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xt4 S NBF VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xt3 S NB VSS VSS sg13_lv_nmos w=3u l=0.13u
+xt4 S NBF VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * slope boost: VOUT's displacement current into NB while it rises, and through the common-gate
 * device into a pmos diode while it falls, each mirrored into the tails
@@ -109,7 +109,7 @@ xl3c L3 NBF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * output
 xp4 READY O3 VOUT VOUT sg13_lv_pmos w=0.5u l=0.5u
-* longer than the other stages: holds READY at VSS while VOUT is still below 0.2 V
+* not 0.13 um: a short pull-down let READY reach 44 mV at power-up
 xn4 READY O3 L4 VSS sg13_lv_nmos w=0.5u l=0.5u
 * limit biased from the tap, tens of nA at tt: READY carries 100 fF and must fall within tens of
 * microseconds at ss_cold, where a zero-vgs limit gives 16 pA
@@ -124,4 +124,15 @@ xcr READY VSS cap_cmim w=8u l=8u
 xu1 VOUT O1 cparasitic c=5f
 xu2 O2 VSS cparasitic c=5f
 xu3 VOUT O3 cparasitic c=5f
+
+* wire loads
+xw1 MG VSS cparasitic c=2f
+xw2 S VSS cparasitic c=2f
+xw3 SW VSS cparasitic c=2f
+xw4 NB VSS cparasitic c=2f
+xw5 NF VSS cparasitic c=2f
+xw6 NBF VSS cparasitic c=2f
+xw7 L2 VSS cparasitic c=2f
+xw8 L3 VSS cparasitic c=2f
+xw9 L4 VSS cparasitic c=2f
 .ends cs_detect
