@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the cold-start pump was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan and who worked concrete failing cases through it. A second reading of the plan and the specification added two more cases (R2-1 and R2-2). Each finding below has its failing case, its severity, the fix that went into the plan or the circuit, and the run that covers it with that run's result. Results name the bench and the corner and come from the schematic (no layout exists yet).
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan, and again after the first cut and after the detector trials. Each finding has its failing case, its severity, the fix that went into the circuit or the benches, and the run that covers it with its result. A second reading of the plan added R2-1 and R2-2. Results come from ``signoff run`` on the schematic, except where a row names another run. No layout exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -13,57 +13,147 @@ The plan of the cold-start pump was reviewed before any circuit was designed, by
      - Fix
      - Test or run, result
    * - DR-1
-     - At ff_hot the pump needs only 5 to 8 ring periods from the 0.5 V preset to READY, and the transistor run holds the input edge, the detector delay and the charging of the pump's inner nodes, which a fixed Thevenin model lacks, so the model's error reaches 30 % at ss_cold and over 100 % at tt and ff_hot.
+     - At ff_hot the pump needs only 5 to 8 ring periods from the 0.5 V preset to READY, and the transistor run holds the input edge, the detector delay and the charging of the pump's inner nodes, which a fixed Thevenin model lacks.
      - blocks a binding row
-     - The agree bench will settle VIN, hold VOUT at 0.5 V through a bench switch for 50 ring periods and count both times from the release. The model will step once per half ring period with the detector and stopping delays taken from block runs.
-     - Not built yet. The model and the agree bench come with the model, and model_agreement stands in the pending list until then.
+     - The agree bench is to hold VOUT at 0.5 V for 50 ring periods and count both times from the release, and the model is to step once per half ring period with delays taken from block runs.
+     - Not built. The model and the agree bench come later, and model_agreement stays in the pending list.
    * - DR-2
-     - Start-up from 0 V at ss_cold and 300 mV with the detector's output inverter conducting, so READY follows VOUT; a STOP device in series with a ring pull-up then slows the ring fifty times and VOUT stalls below 0.5 V.
+     - From 0 V at ss_cold a READY that follows VOUT upward slows a ring whose pull-up carries a STOP device, and VOUT stalls below 0.5 V.
      - blocks a binding row
-     - STOP acts on the ring only through a short-channel pull-down on the fifth stage. The detector holds READY at VSS by construction from VOUT = 0 V.
-     - ring bench: frequency ratio with STOP at 30 mV is 1.0004 (tt), 1.0000 (ss_cold), 1.0002 (ff_hot), met. ready_false on the startup bench is not measured yet, because that bench stops in the pump's isolation box diode.
+     - STOP acts on the ring only through a pull-down. The detector holds READY low from VOUT = 0 V (wide buffer pull-up, 100 fF on READY).
+     - ring: frequency ratio with STOP at 30 mV 1.0000 to 1.0004, met. startup: ready_false 22.6 to 28.7 mV (limit 30), startup_ready 0.23 to 3.99 ms, met at every corner.
    * - DR-3
-     - At ss, 0 C and 400 mV a fast ring and a slow starved detector give a peak of 1.15 to 1.31 V, and at ff_hot 1.26 to 1.4 V. The locked peak row looks at ff_hot only.
+     - At 400 mV a fast ring and a slow detector overshoot 1.2 V, worst where no locked row looks.
      - likely miss
-     - Ring aimed at 20 to 30 kHz at ss_cold, capacitive divider across the MOS divider, STOP forcing both phases low in the phase generator.
-     - Not measured yet: the top and startup benches stop in the pump's isolation box diode and the detector does not trip. The ring meets its target, 20.3 kHz at ss_cold.
+     - Ring at 20 kHz at ss_cold, capacitive divider across the diode divider, STOP forcing both phases low, slope-boosted tails in the detector.
+     - top at 400 mV: peak 0.93 V (tt), 0.96 V (ss_cold), 0.92 V (ff_hot). lag: delay at the closed-loop slope 21 us (tt), 72 us (ss_cold), 8 us (ff_hot).
    * - DR-4
-     - A trip point on one device threshold moves by about 150 mV at ff_hot before mismatch, and mismatch at 1 um2 adds 60 to 70 mV at 3 sigma.
+     - A trip on one device threshold spreads beyond the 0.6 to 0.9 V window.
      - likely miss
-     - Trip referred to the difference of two thresholds, trip and divider devices of at least 2.5 um2.
-     - Not measured yet: the detector first cut does not trip (doc/failures.rst).
+     - Trip on n Ut ln K of a long NMOS pair (K = 156), pair units of 20 um2, divider diodes of 6 um2.
+     - detect: rise 0.69 to 0.82 V over tt, ss_cold and ff_hot, mean and 3 sigma of 30 samples within 0.66 to 0.85 V. coldstart-skew: 0.68 to 0.82 V at sf and fs, 0 C and 70 C.
    * - DR-5
-     - Drivers sized on 4.2 pF leak about 40 nA in hold at tt, so hold power reaches 16.5 nW.
+     - Drivers sized on 4.2 pF leak about 40 nA in hold at tt.
      - likely miss
-     - Drivers sized on the 0.8 pF edge load with an on-resistance below a quarter of the pump switch's.
-     - leak bench at tt: 4.59 nA against the 10 nA row, met. hold_power is not measured yet.
+     - Drivers sized on the 0.8 pF edge load.
+     - leak: 4.59 nA at tt (limit 10). top: hold power 6.9 nW at tt and 300 mV (limit 15).
    * - DR-6
-     - Ramping VOUT through the 20 pF storage capacitor injects only 2 nA at 100 V/s, less than the detector draws at ff_hot, so VOUT stalls below the threshold and no threshold is read.
+     - A ramp through the storage capacitor alone cannot carry the detector's current at ff_hot.
      - likely miss of a bench
-     - The detect bench drives VOUT from the ramp through 1 MOhm with the 20 pF to VSS and reads the thresholds on VOUT.
-     - The detect bench is built this way, but the detector first cut does not trip, so slope_error_pct is not measured yet.
+     - The detect bench drives VOUT through a resistor with the 20 pF to VSS. The resistor is 100 kOhm rather than 1 MOhm, because the detector draws 27 nA at ff_hot and through 1 MOhm bent the ramp by 9.8 % at tt.
+     - detect: slope error at most 4.6 % (ff_hot), limit 10 %.
    * - DR-7
-     - Exchanging PH1 and PH2 on one pump stage only relabels its two branches, so the planted pump fault changes nothing.
+     - Exchanging PH1 and PH2 on one pump stage only relabels its branches, so that planted fault changes nothing.
      - blocks the faults check
-     - The pump fault will be transfer capacitors drawn at a tenth of their side (10 fF), which leaves the pump unable to carry the load, and the model will print 1000 ms when READY never rises.
-     - Not built yet. The fault comes with the model, and stands in the pending list until then.
+     - The pump fault is to be transfer capacitors at a tenth of their side, with the model printing 1000 ms where READY never rises.
+     - Not built. It comes with the model and stays in the pending list.
    * - DR-8
-     - At ff_hot and 400 mV with VOUT at 1.2 V a fourth-stage node reaches 1.36 V, above the 1.32 V device limit for an NMOS in the substrate.
+     - A fourth-stage node reaches 1.36 V at ff_hot and 400 mV, above the 1.32 V device limit in the substrate.
      - margin
-     - Stages 3 and 4 put their NMOS pairs in isolated p-wells with the bulk on the stage input, and the top bench prints stress_v.
-     - Not measured yet: the top bench stops in the stage-3 isolation box diode (doc/failures.rst).
+     - The NMOS pairs of stages 3 and 4 sit in isolated p-wells, each box's n-well on its own p-well.
+     - top: largest device voltage 0.93 V (ff_hot), 0.96 V (ss_cold, 400 mV), limit 1.32 V.
    * - DR-9
-     - A transient whose maximum step follows the ring takes hours through holds of 2 to 6 ms.
+     - A transient whose step follows the ring takes hours through the holds.
      - margin
-     - No maximum step in any transient, only the measured nodes saved, and the open-loop benches sized in ring periods.
-     - ring bench 17 to 34 s, phase bench 36 to 58 s at every corner. The top bench has not completed a run yet, and CI has not been timed.
+     - Only the measured nodes are saved. The closed-loop benches do cap the step at 0.5 us (DR-27), so the holds do not stride.
+     - CPU time per corner is in the README.
    * - R2-1
-     - The peak limit is checked only from a 0.5 V preset with the detector already supplied. From 0 V at 400 mV and ff_hot the unsupplied detector must wake up while VOUT passes 0.9 V within a few microseconds, and a 2 us late STOP gives about 1.4 V.
+     - The 1.2 V limit is never checked on a start from 0 V, where the unsupplied detector must wake while VOUT rises fastest.
      - likely miss
-     - The startup bench runs from 0 V on every node until READY has risen and fallen again, past the first peak, and prints peak_v.
-     - Row peak_from_empty (startup.peak_v at most 1.2 V at 400 mV, every corner). Not measured yet: the startup bench stops in the isolation box diode.
+     - The startup bench runs from 0 V until READY has risen and fallen, and prints the peak.
+     - startup at 400 mV: peak_from_empty 0.82 V (tt), 0.76 V (ss_cold), 0.90 V (ff_hot), limit 1.2 V.
    * - R2-2
-     - A trip set by NMOS against PMOS threshold cancels at ss and ff but not at sf and fs. A 60 mV NMOS-only shift moves the threshold by about 180 mV at a divider ratio of 2/3, beyond the 150 mV window.
+     - A trip set by NMOS against PMOS thresholds leaves the window at sf and fs.
      - likely miss
-     - The detector trip is to be set by long against short NMOS channel, with a divider of equal PMOS diodes whose ratio does not depend on the threshold.
-     - Rows ready_threshold_skew and hysteresis_skew at sf and fs, 0 C and 70 C, in signoff/coldstart_skew.toml. Not measured yet: the detector first cut does not trip.
+     - The trip rests on n Ut ln K of two NMOS of one type, so it moves with process only through n.
+     - coldstart-skew: rise 0.68 to 0.82 V, hysteresis 70 to 110 mV at sf and fs, 0 C and 70 C, met.
+   * - DR-10
+     - The closed loop stopped with "timestep too small" near 1 ms at tt.
+     - blocks every closed-loop row
+     - Steps capped at 0.5 us, rshunt of 1e15 where the detector is in the deck, box n-wells on their p-wells.
+     - top: two cycles at tt, ss_cold and ff_hot, and at 400 mV at tt and ss_cold.
+   * - DR-11
+     - The first-cut detector never drove READY.
+     - blocks every detector row
+     - PTAT detector with a rail-to-rail READY.
+     - detect, lag and top rows met at every corner.
+   * - DR-12
+     - Long against short NMOS put the trip at 0.64 to 1.07 V.
+     - blocks the threshold rows
+     - Trip on n Ut ln K.
+     - As DR-4.
+   * - DR-13
+     - A starved detector lagged the 100 V/s ramp by 150 to 280 mV at ss_cold.
+     - blocks the threshold and peak rows
+     - Mirror 1:4 so the reference branch carries a fifth of the tail, long zero-Vgs tails, slope-boosted tails on both edges, inverting stages limited on one leg.
+     - lag: at most 17 mV on either edge at every corner (project rows of 20 mV).
+   * - DR-14
+     - The phase generator stops at READY near 80 mV, so READY must be a logic level.
+     - margin
+     - Rail-to-rail READY with a regenerative hysteresis switch.
+     - top: ready_chatter 0 at every corner.
+   * - DR-15
+     - The top bench wrote every internal node.
+     - blocks CI time
+     - A resume only after a stop met before the end (see Design failures, "Top bench wrote every node").
+     - top raw files hold 40 vectors.
+   * - DR-16
+     - The default maximum step is the print step.
+     - CI time
+     - tmax given in every closed-loop and detector transient.
+     - Ring frequency read in the top bench within 0.15 % of the ring bench (tt and ss_cold, with a behavioural stand-in detector).
+   * - DR-17
+     - A PTAT trip centred at 0.74 V exceeds 0.90 V at ff_hot with mismatch.
+     - blocks ready_threshold_mismatch
+     - Trip centred at 0.73 V at tt, pair units of 20 um2, units of 1 by 20 um for a low density at ff_hot.
+     - detect at ff_hot: mean plus 3 sigma 0.854 V.
+   * - DR-18
+     - A ratio set by current starves the reference branch.
+     - blocks threshold and hysteresis rows
+     - K by unit count, 39 units against one, mirror 1:4.
+     - As DR-13.
+   * - DR-19
+     - Switching the bias with READY makes READY chatter.
+     - likely miss
+     - Constant bias, only 13 reference units switched.
+     - top: ready_chatter 0.
+   * - DR-20
+     - A shunt of 1e12 moves the detector by more than its margin.
+     - likely miss
+     - rshunt 1e15 wherever the detector is in the deck.
+     - SHUNT
+   * - DR-21
+     - The 400 mV slopes that size the detector's delay were never measured.
+     - margin
+     - Measured on the pump with VOUT held at 0.75 V: 6.79 (tt), 2.62 (ss_cold) and 12.15 (ff_hot) mV/us, written into the lag bench.
+     - lag: delay_us at those slopes, as DR-3.
+   * - DR-22
+     - The falling threshold lags at the cold slow-NMOS corners.
+     - blocks hysteresis
+     - Falling-slope boost through a common-gate device, mirror 1:4.
+     - detect: hysteresis 141 mV at ss_cold (limit 150), 110 mV at sf_cold.
+   * - DR-23
+     - A detector delay taken at the 400 mV slope misses the agreement row at 300 mV.
+     - likely miss
+     - For the model bench.
+     - Not built.
+   * - DR-24
+     - About half of the hysteresis was lag at 100 V/s.
+     - likely miss
+     - Lag printed by the lag bench with project rows of 20 mV.
+     - As DR-13.
+   * - DR-25
+     - ready_cycles counted chatter as cycles.
+     - a binding row can pass falsely
+     - A cycle counts only after VOUT has fallen 40 mV, uncounted rises are printed as ready_chatter (row of 0), hold power between the first and third counted rises.
+     - The measurement tests, on a record with chatter. top: ready_chatter 0.
+   * - DR-26
+     - A partial READY during start-up passes every row.
+     - a stall would pass
+     - startup_ready row (30 ms), ready_false read below the rising threshold less 20 mV, startup at 300 and 400 mV.
+     - startup_ready 0.23 to 3.99 ms, ready_false at most 28.7 mV.
+   * - DR-27
+     - Start-up from 0 V stopped at 41 us at ss_cold in the box's substrate diode.
+     - blocks startup rows
+     - The cause was the 5 us step limit (see Design failures, "Start-up from 0 V stopped in the isolation box diode"), and the steps are capped at 0.5 us.
+     - startup: t_preset 0.11 to 2.71 ms at 300 mV at every corner.
