@@ -21,27 +21,27 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - From 0 V at ss_cold a READY that follows VOUT upward slows a ring whose pull-up carries a STOP device, and VOUT stalls below 0.5 V.
      - blocks a binding row
      - STOP acts on the ring only through a pull-down. The detector holds READY low from VOUT = 0 V (wide buffer pull-up, 100 fF on READY).
-     - ring: frequency ratio with STOP at 30 mV 1.0000 to 1.0004, met. startup: ready_false 22.6 to 28.7 mV (limit 30), startup_ready 0.23 to 3.99 ms, met at every corner.
+     - ring: frequency ratio with STOP at 30 mV 1.0000 to 1.0004, met. startup: ready_false 22.6 to 28.7 mV (limit 30), startup_ready 0.25 to 3.98 ms, met at every corner.
    * - DR-3
      - At 400 mV a fast ring and a slow detector overshoot 1.2 V, worst where no locked row looks.
      - likely miss
      - Ring at 20 kHz at ss_cold, capacitive divider across the diode divider, STOP forcing both phases low, slope-boosted tails in the detector.
-     - top at 400 mV: peak 0.93 V (tt), 0.96 V (ss_cold), 0.92 V (ff_hot). lag: delay at the closed-loop slope 21 us (tt), 72 us (ss_cold), 8 us (ff_hot).
+     - top at 400 mV: peak 0.89 V (tt) and 0.94 V (ff_hot); at ss_cold and 400 mV the loop stops in the box diode and the row is pending. lag: delay at the closed-loop slope 19.8 us (tt), 64.2 us (ss_cold), 8.0 us (ff_hot).
    * - DR-4
      - A trip on one device threshold spreads beyond the 0.6 to 0.9 V window.
      - likely miss
      - Trip on n Ut ln K of a long NMOS pair (K = 156), pair units of 20 um2, divider diodes of 6 um2.
-     - detect: rise 0.69 to 0.82 V over tt, ss_cold and ff_hot, mean and 3 sigma of 30 samples within 0.66 to 0.85 V. coldstart-skew: 0.68 to 0.82 V at sf and fs, 0 C and 70 C.
+     - detect: rise 0.676 to 0.828 V over tt, ss_cold and ff_hot, mean plus 3 sigma of 30 samples at most 0.860 V (ff_hot), met. coldstart-skew: 0.667 to 0.826 V at sf and fs, 0 C and 70 C.
    * - DR-5
      - Drivers sized on 4.2 pF leak about 40 nA in hold at tt.
      - likely miss
      - Drivers sized on the 0.8 pF edge load.
-     - leak: 4.59 nA at tt (limit 10). top: hold power 6.9 nW at tt and 300 mV (limit 15).
+     - leak: 4.59 nA at tt (limit 10). top: hold power 7.2 nW at tt and 300 mV (limit 15).
    * - DR-6
      - A ramp through the storage capacitor alone cannot carry the detector's current at ff_hot.
      - likely miss of a bench
      - The detect bench drives VOUT through a resistor with the 20 pF to VSS. The resistor is 100 kOhm rather than 1 MOhm, because the detector draws 27 nA at ff_hot and through 1 MOhm bent the ramp by 9.8 % at tt.
-     - detect: slope error at most 4.6 % (ff_hot), limit 10 %.
+     - detect: slope error at most 4.4 % (ff_hot), limit 10 %.
    * - DR-7
      - Exchanging PH1 and PH2 on one pump stage only relabels its branches, so that planted fault changes nothing.
      - blocks the faults check
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A fourth-stage node reaches 1.36 V at ff_hot and 400 mV, above the 1.32 V device limit in the substrate.
      - margin
      - The NMOS pairs of stages 3 and 4 sit in isolated p-wells, each box's n-well on its own p-well.
-     - top: largest device voltage 0.93 V (ff_hot), 0.96 V (ss_cold, 400 mV), limit 1.32 V.
+     - top: largest device voltage 0.94 V (ff_hot), 0.89 V (tt, 400 mV), limit 1.32 V; not measured at ss_cold and 400 mV (pending).
    * - DR-9
      - A transient whose step follows the ring takes hours through the holds.
      - margin
@@ -61,17 +61,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The 1.2 V limit is never checked on a start from 0 V, where the unsupplied detector must wake while VOUT rises fastest.
      - likely miss
      - The startup bench runs from 0 V until READY has risen and fallen, and prints the peak.
-     - startup at 400 mV: peak_from_empty 0.82 V (tt), 0.76 V (ss_cold), 0.90 V (ff_hot), limit 1.2 V.
+     - startup at 400 mV: peak_from_empty 0.82 V (tt), 0.76 V (ss_cold), 0.93 V (ff_hot), limit 1.2 V.
    * - R2-2
      - A trip set by NMOS against PMOS thresholds leaves the window at sf and fs.
      - likely miss
      - The trip rests on n Ut ln K of two NMOS of one type, so it moves with process only through n.
-     - coldstart-skew: rise 0.68 to 0.82 V, hysteresis 70 to 110 mV at sf and fs, 0 C and 70 C, met.
+     - coldstart-skew: rise 0.667 to 0.826 V, hysteresis 69 to 92 mV at sf and fs, 0 C and 70 C, met.
    * - DR-10
      - The closed loop stopped with "timestep too small" near 1 ms at tt.
      - blocks every closed-loop row
      - Steps capped at 0.5 us, rshunt of 1e15 where the detector is in the deck, box n-wells on their p-wells.
-     - top: two cycles at tt, ss_cold and ff_hot, and at 400 mV at tt and ss_cold.
+     - top: two cycles at tt, ss_cold and ff_hot and at 400 mV at tt. At ss_cold and 400 mV the loop still stops (pending, with its attempts).
    * - DR-11
      - The first-cut detector never drove READY.
      - blocks every detector row
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A PTAT trip centred at 0.74 V exceeds 0.90 V at ff_hot with mismatch.
      - blocks ready_threshold_mismatch
      - Trip centred at 0.73 V at tt, pair units of 20 um2, units of 1 by 20 um for a low density at ff_hot.
-     - detect at ff_hot: mean plus 3 sigma 0.854 V.
+     - detect at ff_hot: mean plus 3 sigma 0.860 V.
    * - DR-18
      - A ratio set by current starves the reference branch.
      - blocks threshold and hysteresis rows
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A shunt of 1e12 moves the detector by more than its margin.
      - likely miss
      - rshunt 1e15 wherever the detector is in the deck.
-     - SHUNT
+     - top at ss_cold, 300 mV, with rshunt 1e15 and 1e16: peak 0.7318 and 0.7318 V, first READY rise 1.3017 and 1.3014 ms, hold power 1.5396 and 1.5392 nW.
    * - DR-21
      - The 400 mV slopes that size the detector's delay were never measured.
      - margin
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The falling threshold lags at the cold slow-NMOS corners.
      - blocks hysteresis
      - Falling-slope boost through a common-gate device, mirror 1:4.
-     - detect: hysteresis 141 mV at ss_cold (limit 150), 110 mV at sf_cold.
+     - detect: hysteresis 123 mV at ss_cold (limit 150), 92 mV at sf_cold.
    * - DR-23
      - A detector delay taken at the 400 mV slope misses the agreement row at 300 mV.
      - likely miss
@@ -151,9 +151,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A partial READY during start-up passes every row.
      - a stall would pass
      - startup_ready row (30 ms), ready_false read below the rising threshold less 20 mV, startup at 300 and 400 mV.
-     - startup_ready 0.23 to 3.99 ms, ready_false at most 28.7 mV.
+     - startup_ready 0.25 to 3.98 ms, ready_false at most 28.7 mV.
    * - DR-27
      - Start-up from 0 V stopped at 41 us at ss_cold in the box's substrate diode.
      - blocks startup rows
      - The cause was the 5 us step limit (see Design failures, "Start-up from 0 V stopped in the isolation box diode"), and the steps are capped at 0.5 us.
-     - startup: t_preset 0.11 to 2.71 ms at 300 mV at every corner.
+     - startup: t_preset 0.11 to 2.72 ms at 300 mV at every corner.

@@ -2,7 +2,7 @@
 
 cacstart-harvester is an inductorless cold-start charge pump for a self-powered sensor-node chip on IHP SG13G2. It runs from a thermoelectric generator (TEG) at 300 to 400 mV, charges a 20 pF storage node from 0 V and raises READY once the node is high enough for the node's main boost converter to bias itself and take over. Every device is a sg13_lv transistor or a kit capacitor, simulated in ngspice.
 
-A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold from the TEG and clocks a cross-coupled non-overlapping phase generator. Two tapered drivers apply the phases to a four-stage cross-coupled Dickson pump with eight 1 pF cap_cmim transfer capacitors. A detector supplied by the storage node compares a tap at 2/9 of VOUT, taken from a divider of nine equal PMOS diodes with a capacitive divider across it, against the PTAT voltage n Ut ln K of a long NMOS pair at a density ratio K of 156. READY rises near 0.73 V at tt. It then cuts a third of the reference units, so K falls to 104 and READY falls about 85 mV lower. READY stops the ring and forces both phases low, and the converter bias discharges the node until READY falls again, so the pump runs in hysteretic bursts and keeps the node below the 1.2 V rating of sg13_lv devices.
+A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold from the TEG and clocks a cross-coupled non-overlapping phase generator. Two tapered drivers apply the phases to a four-stage cross-coupled Dickson pump with eight 1 pF cap_cmim transfer capacitors. A detector supplied by the storage node compares a tap at 2/9 of VOUT, taken from a divider of nine equal PMOS diodes with a capacitive divider across it, against the PTAT voltage n Ut ln K of a long NMOS pair at a density ratio K of 156. READY rises near 0.73 V at tt. It then cuts a third of the reference units, so K falls to 104 and READY falls about 80 mV lower. READY stops the ring and forces both phases low, and the converter bias discharges the node until READY falls again, so the pump runs in hysteretic bursts and keeps the node below the 1.2 V rating of sg13_lv devices.
 
 ```
  TEG           VIN  +------------------------- cs_chain ------------------------------+
@@ -16,9 +16,42 @@ A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold fr
 
 Every figure below is from the schematic (no layout or model exists yet), from one `make test` run of `signoff run signoff/coldstart.toml` and `signoff run signoff/coldstart_skew.toml`. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
 
-RESULTS_TABLE
+| Figure | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| READY cycles after the first rise, from a 0.5 V preset | top | at least 2 | 2 | 2 | 2 |
+| READY rises that start no cycle | top | 0 | 0 | 0 | 0 |
+| peak VOUT (V) | top | at most 1.2 | 0.787 | 0.732 | 0.939 |
+| peak VOUT at 400 mV (V) | top | at most 1.2 | 0.891 | not measured (pending) | 0.939 |
+| largest device voltage (V) | top | at most 1.32 | 0.787 | 0.732 | 0.939 |
+| hold power, first to third counted READY rise (nW) | top | at most 15 at tt | 7.22 | | |
+| input edge to VOUT = 0.5 V from 0 V (ms) | startup | at most 30 | 0.355 | 2.72 | 0.112 (300 mV) |
+| input edge to READY from 0 V (ms) | startup | at most 30 | 0.589 | 3.98 | 0.250 (300 mV) |
+| highest READY before its rise (mV) | startup | at most 30 | 24.8 | 22.6 | 28.7 |
+| peak VOUT from 0 V at 400 mV (V) | startup | at most 1.2 | 0.816 | 0.758 | 0.933 |
+| net pump current at 0.9 V, 300 mV (nA) | pump | at least 1.5 | 24.2 | 3.22 | 37.7 |
+| non-overlap gap (%) | phase | at least 2 | 6.45 | 7.15 | 4.26 |
+| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 4.63 | 2.60 | 3.89 |
+| ring frequency ratio, STOP at 30 mV | ring | at least 0.9 | 1.0004 | 1.0000 | 1.0002 |
+| READY rising threshold (V) | detect | 0.6 to 0.9 | 0.723 | 0.676 | 0.828 |
+| rising threshold, mean + 3 sigma of 30 samples (V) | detect | 0.6 to 0.9 | 0.748 | 0.701 | 0.860 |
+| hysteresis (mV) | detect | 40 to 150 | 78 | 123 | 67 |
+| ramp slope error near the thresholds (%) | detect | at most 10 | 0.2 | 0.01 | 4.4 |
+| lag at 100 V/s, rising and falling (mV) | lag | at most 20 | 10.4, 7.6 | 16.1, 17.0 | 2.7, 2.3 |
+| core leakage, STOP high (nA) | leak | at most 10 at tt | 4.59 | | |
+| start-up time from 0 V, model (ms) | model | at most 30 | not built | not built | not built |
+| model against transistors (%) | agree | at most 15 | not built | not built | not built |
 
-The detector's supply current, from the lag bench at mid-hysteresis, is DETECTOR_CURRENT.
+At the skewed corners (coldstart-skew, 300 mV at 0 C and 400 mV at 70 C) the rising threshold is 0.667 (sf_cold), 0.801 (sf_hot), 0.672 (fs_cold) and 0.826 V (fs_hot), and the hysteresis 92, 69, 91 and 72 mV.
+
+The plot doc/top_tt.png, written by `make main` through measure/plot.py, shows VOUT and READY at tt over two hysteresis cycles, from the top run above.
+
+The lag bench also gives the detector's supply current at mid-hysteresis and its delay from the rising threshold to READY at the closed-loop slope at 400 mV. These were run with `signoff sim` on the same cells.
+
+| Corner | Supply, READY low (nA) | Supply, READY high (nA) | Delay (us) | Slope (mV/us) |
+|---|---|---|---|---|
+| tt | 1.15 | 1.32 | 19.8 | 6.79 |
+| ss_cold | 0.067 | 0.077 | 64.2 | 2.62 |
+| ff_hot | 28.6 | 32.4 | 8.0 | 12.15 |
 
 ## Signal interface
 
@@ -68,13 +101,13 @@ The benches are plain ngspice decks in benches/. Figures that ngspice's meas can
 | lag | cs_detect, the detect ramp, then 10 V/s segments of 80 mV around each threshold, holds at mid-hysteresis and a ramp at the closed-loop slope at 400 mV | lag_rise_mv, lag_fall_mv, supply_high_na, supply_low_na, delay_us |
 | leak | cs_chain with STOP high | core_leak_na |
 
-The closed-loop slopes in the lag bench (6.79 mV/us at 27 C, 2.62 at 0 C and 12.15 at 70 C) are the pump's net current into VOUT held at 0.75 V at 400 mV input over 20 pF, measured at tt, ss_cold and ff_hot, and must be measured again when the ring or the pump changes.
+The closed-loop slopes in the lag bench (6.79 mV/us at 27 C, 2.62 at 0 C and 12.15 at 70 C) are the pump's net current, without the detector, into VOUT held at 0.75 V at 400 mV input over 20 pF, measured at tt, ss_cold and ff_hot, and must be measured again when the ring or the pump changes.
 
 signoff/coldstart.toml holds every locked row of the specification and the project's own rows at tt, ss_cold and ff_hot, with the planted detector fault (one divider diode drawn as an NMOS). signoff/coldstart_skew.toml holds the detector rows at the skewed corners sf and fs at 0 C and 70 C.
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. CI_TIME
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone took 37 minutes of wall time on eight cores (268 CPU-minutes), more than the 30 minutes aimed at. The 90 mismatch runs of the detect bench and the 60 of the phase bench take most of it. In that run the top bench took 90 s at tt, 169 s at ss_cold and 77 s at ff_hot, with eight runs sharing the cores.
 
 ## Open items
 
