@@ -85,7 +85,7 @@ Cause
    The reference branch carried a fourteenth of a 14 pA tail, about 1 pA, so the comparator's output node recovered too slowly to follow the ramp. Raising the reference share to a fifth (mirror 1:4, 39 units) with a tail of long zero-Vgs devices moved the fall to 0.415 V.
 
 Fix
-   That change, and a falling-slope boost (next note). The fall at ss_cold is now 0.535 V (hysteresis 135 mV, falling lag 4.8 mV).
+   That change, and a falling-slope boost (next note). With the later changes the fall at ss_cold is 0.553 V (hysteresis 123 mV, falling lag 17 mV).
 
 Falling-slope boost carried no current
 --------------------------------------
@@ -109,7 +109,7 @@ Cause
    The boost diodes rest at 0 V, so their 2 um long mirrors carried their zero-Vgs current (about 150 pA per um) into the tail at all times. A deck that sensed each device on VOUT showed the mirror outputs carrying 1.0 nA where the pair needs 0.4 nA.
 
 Fix
-   Boost diodes and their copies are 0.13 um long. The detector then drew 0.95 nA in the same deck, and the lag bench reads 1.05 nA with READY low and 1.22 nA with READY high.
+   Boost diodes and their copies are 0.13 um long. The detector then drew 0.95 nA in the same deck, and with the later boost changes the lag bench reads 1.15 nA with READY low and 1.32 nA with READY high.
 
 READY rose to 38 mV at power-up
 -------------------------------
@@ -121,7 +121,7 @@ Cause
    The buffer's pull-up (0.5 um) left its output 60 mV below VOUT, so the output PMOS conducted while the limited pull-down was off.
 
 Fix
-   A 2 um pull-up on the buffer and a 0.5 um long output pull-down. READY then stayed under 4 mV at every corner.
+   A 2 um pull-up on the buffer and a 0.5 um long output pull-down. READY then stayed under 4 mV at tt, ss_cold and ff_hot in the same bench.
 
 READY kicked by the input edge
 ------------------------------
