@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A shunt of 1e12 moves the detector by more than its margin.
      - likely miss
      - rshunt 1e15 wherever the detector is in the deck.
-     - top at ss_cold, 300 mV, with rshunt 1e15 and 1e16: peak 0.7318 and 0.7318 V, first READY rise 1.3017 and 1.3014 ms, hold power 1.5396 and 1.5392 nW.
+     - top at ss_cold, 300 mV: peak 0.7318 V, first READY rise 1.3017 ms and hold power 1.5396 nW with rshunt 1e15 (signoff run), and 0.7318 V, 1.3014 ms and 1.5392 nW with 1e16 (signoff sim on a copy with the shunt raised). The tenfold check was not run at the other corners or in the detect and lag benches.
    * - DR-21
      - The 400 mV slopes that size the detector's delay were never measured.
      - margin
