@@ -14,7 +14,7 @@ A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold fr
 
 ## Results
 
-Every figure below is from the schematic (no layout or model exists yet), from one `make test` run of `signoff run signoff/coldstart.toml` and `signoff run signoff/coldstart_skew.toml`. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
+Every figure below is from the schematic (no layout or model exists yet), from one `make test` run of `signoff run signoff/coldstart.toml` and `signoff run signoff/coldstart_skew.toml`. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV. Figures marked (sim) are from `signoff sim` of the same bench, because signoff run reports only the worst of them.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below is from the schematic (no layout or model exists yet), from o
 | peak VOUT from 0 V at 400 mV (V) | startup | at most 1.2 | 0.816 | 0.758 | 0.933 |
 | net pump current at 0.9 V, 300 mV (nA) | pump | at least 1.5 | 24.2 | 3.22 | 37.7 |
 | non-overlap gap (%) | phase | at least 2 | 6.45 | 7.15 | 4.26 |
-| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 4.63 | 2.60 | 3.89 |
+| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 4.64 (sim) | 2.60 | 3.89 (sim) |
 | ring frequency ratio, STOP at 30 mV | ring | at least 0.9 | 1.0004 | 1.0000 | 1.0002 |
 | READY rising threshold (V) | detect | 0.6 to 0.9 | 0.723 | 0.676 | 0.828 |
 | rising threshold, mean + 3 sigma of 30 samples (V) | detect | 0.6 to 0.9 | 0.748 | 0.701 | 0.860 |
@@ -107,7 +107,7 @@ signoff/coldstart.toml holds every locked row of the specification and the proje
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone took 37 minutes of wall time on eight cores (268 CPU-minutes), more than the 30 minutes aimed at. The 90 mismatch runs of the detect bench and the 60 of the phase bench take most of it. In that run the top bench took 90 s at tt, 169 s at ss_cold and 77 s at ff_hot, with eight runs sharing the cores.
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone took 2033 s (34 minutes) of wall time on eight cores and 251 CPU-minutes, more than the 30 minutes aimed at. The 90 mismatch runs of the detect bench and the 60 of the phase bench take most of it. In that run the top bench took 90 s at tt, 169 s at ss_cold and 77 s at ff_hot, with eight runs sharing the cores.
 
 ## Open items
 
