@@ -125,7 +125,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-21
      - The 400 mV slopes that size the detector's delay were never measured.
      - margin
-     - Measured on the pump with VOUT held at 0.75 V: 6.79 (tt), 2.62 (ss_cold) and 12.15 (ff_hot) mV/us, written into the lag bench.
+     - Measured on the pump with VOUT held at 0.75 V: 6.79 (tt), 2.62 (ss_cold) and 12.15 (ff_hot) mV/us. The lag bench uses the first cut's 6.8, 2.6 and 12.1 mV/us, within 0.5 % of these.
      - lag: delay_us at those slopes, as DR-3.
    * - DR-22
      - The falling threshold lags at the cold slow-NMOS corners.

@@ -49,9 +49,9 @@ The lag bench also gives the detector's supply current at mid-hysteresis and its
 
 | Corner | Supply, READY low (nA) | Supply, READY high (nA) | Delay (us) | Slope (mV/us) |
 |---|---|---|---|---|
-| tt | 1.15 | 1.32 | 19.8 | 6.79 |
-| ss_cold | 0.067 | 0.077 | 64.2 | 2.62 |
-| ff_hot | 28.6 | 32.4 | 8.0 | 12.15 |
+| tt | 1.15 | 1.32 | 19.8 | 6.8 |
+| ss_cold | 0.067 | 0.077 | 64.2 | 2.6 |
+| ff_hot | 28.6 | 32.4 | 8.0 | 12.1 |
 
 ## Signal interface
 
@@ -101,7 +101,7 @@ The benches are plain ngspice decks in benches/. Figures that ngspice's meas can
 | lag | cs_detect, the detect ramp, then 10 V/s segments of 80 mV around each threshold, holds at mid-hysteresis and a ramp at the closed-loop slope at 400 mV | lag_rise_mv, lag_fall_mv, supply_high_na, supply_low_na, delay_us |
 | leak | cs_chain with STOP high | core_leak_na |
 
-The closed-loop slopes in the lag bench (6.79 mV/us at 27 C, 2.62 at 0 C and 12.15 at 70 C) are the pump's net current, without the detector, into VOUT held at 0.75 V at 400 mV input over 20 pF, measured at tt, ss_cold and ff_hot, and must be measured again when the ring or the pump changes.
+The closed-loop slopes in the lag bench (6.8 mV/us at 27 C, 2.6 at 0 C and 12.1 at 70 C) are the pump's net current, without the detector, into VOUT held at 0.75 V at 400 mV input over 20 pF, taken from the first cut at tt, ss_cold and ff_hot. The present pump gives 6.79, 2.62 and 12.15 mV/us, and the slopes must be measured again when the ring or the pump changes.
 
 signoff/coldstart.toml holds every locked row of the specification and the project's own rows at tt, ss_cold and ff_hot, with the planted detector fault (one divider diode drawn as an NMOS). signoff/coldstart_skew.toml holds the detector rows at the skewed corners sf and fs at 0 C and 70 C.
 
