@@ -1,5 +1,4 @@
 power-good detector thresholds at 100 V/s
-.include $ROOT/cells/cs_core.spice
 
 * 1 fA per volt on every node: the detector's picoampere nodes stop the run without it, and
 * a lower shunt moves them
@@ -13,8 +12,13 @@ xstore vout 0 cap_cmim w=115.4u l=115.4u
 
 xdut vout ready 0 cs_detect
 
-* ready load: stop inputs of the core, its supply at VSS so the ring stays still
-xcore 0 ready ph1 ph2 0 cs_core
+* ready load: the stop gates of cs_core (xring.xstop, xphase.xn1s, xn2s, xp1s, xp2s) with the
+* core unpowered; the whole core here doubled the run time for the same thresholds
+xls1 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xls2 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xls3 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xls4 0 ready 0 0 sg13_lv_pmos w=1.6u l=1u
+xls5 0 ready 0 0 sg13_lv_pmos w=1.6u l=1u
 xroute ready 0 cparasitic c=10f
 
 * a 0.5 us step limit: 1 us stopped some mismatch samples at the falling edge at ff_hot

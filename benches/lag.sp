@@ -1,5 +1,4 @@
 power-good detector lag, delay at the closed-loop slope and supply current
-.include $ROOT/cells/cs_core.spice
 
 * 1 fA per volt on every node: the detector's picoampere nodes stop the run without it, and
 * a lower shunt moves them
@@ -41,8 +40,13 @@ xstore vout 0 cap_cmim w=115.4u l=115.4u
 vsense vout supply 0
 xdut supply ready 0 cs_detect
 
-* ready load: stop inputs of the core, its supply at VSS so the ring stays still
-xcore 0 ready ph1 ph2 0 cs_core
+* ready load: the stop gates of cs_core (xring.xstop, xphase.xn1s, xn2s, xp1s, xp2s) with the
+* core unpowered; the whole core here doubled the run time for the same thresholds
+xls1 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xls2 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xls3 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xls4 0 ready 0 0 sg13_lv_pmos w=1.6u l=1u
+xls5 0 ready 0 0 sg13_lv_pmos w=1.6u l=1u
 xroute ready 0 cparasitic c=10f
 
 .save v(vout) v(ready) i(vsense)
