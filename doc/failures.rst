@@ -145,7 +145,7 @@ Cause
    The hysteresis switch closes a regenerative loop, and long steps do not converge across it. With 2 us the first sample completed, and with 1 us the falling edge at tt did too.
 
 Fix
-   The detect and lag benches cap the step at 1 us.
+   The detect and lag benches cap the step at 0.5 us, because 1 us still stopped some mismatch samples at the falling edge at ff_hot.
 
 Closed loop stopped at ss_cold with 400 mV input
 ------------------------------------------------
@@ -158,3 +158,15 @@ Cause
 
 Fix
    The output stage's limit takes its gate from the tap.
+
+Falling threshold at ss_cold depends on where the ramp turns
+------------------------------------------------------------
+
+Symptom
+   At ss_cold the falling threshold of the 100 V/s ramp moves with the ramp's shape while the rising threshold stays at 0.6763 V. In scratch copies of the detect bench (schematic, ``signoff sim`` at ss_cold) a turn at 1.0 V held 0.5 ms gave 0.5536 V (122.7 mV of hysteresis, the bench as committed), a turn at 1.0 V held 2.5 ms gave 0.5617 V (114.7 mV), a turn at 0.95 V gave 0.5264 V (150.0 mV) and a turn at 0.9 V gave 0.4847 V (191.7 mV). The lag bench's 10 V/s segment after a hold at mid-hysteresis reads 0.5706 V. At tt and ff_hot the 0.95 V turn moved the falling threshold by less than 0.2 mV.
+
+Cause
+   Not shown yet. The waveforms of the 0.9 V and 1.0 V turns show the tap at 0.221 to 0.224 of VOUT in both, so the divider is not the cause. The pair's common source rises from 15 to 65 mV once VOUT turns down, and at the same VOUT of 0.6 V the mirror gate sits 126 mV below VOUT after the 0.9 V turn against 177 mV after the 1.0 V turn. The rising-slope bias node is pulled to -0.2 V by its capacitor while VOUT falls.
+
+Fix
+   Open. The hysteresis row is read on the committed ramp and is met, and the open item stays in the pending list with these figures.
