@@ -166,7 +166,7 @@ Symptom
    At ss_cold the falling threshold of the 100 V/s ramp moves with the ramp's shape while the rising threshold stays at 0.6763 V. In scratch copies of the detect bench (schematic, ``signoff sim`` at ss_cold) a turn at 1.0 V held 0.5 ms gave 0.5536 V (122.7 mV of hysteresis, the bench as committed), a turn at 1.0 V held 2.5 ms gave 0.5617 V (114.7 mV), a turn at 0.95 V gave 0.5264 V (150.0 mV) and a turn at 0.9 V gave 0.4847 V (191.7 mV). The lag bench's 10 V/s segment after a hold at mid-hysteresis reads 0.5706 V. At tt and ff_hot the 0.95 V turn moved the falling threshold by less than 0.2 mV.
 
 Cause
-   Not shown yet. The waveforms of the 0.9 V and 1.0 V turns show the tap at 0.221 to 0.224 of VOUT in both, so the divider is not the cause. The pair's common source rises from 15 to 65 mV once VOUT turns down, and at the same VOUT of 0.6 V the mirror gate sits 126 mV below VOUT after the 0.9 V turn against 177 mV after the 1.0 V turn. The rising-slope bias node is pulled to -0.2 V by its capacitor while VOUT falls.
+   The rising and falling boosts share one bias node. While VOUT rises at 100 V/s the rising boost's diode holds that node at +0.26 V, and once VOUT turns down the node must be pulled about 0.46 V lower, to -0.2 V, before the common-gate device of the falling boost conducts. Until then the comparator falls on its DC tail alone. In the waveforms the falling edge came 0.1 to 0.4 ms after the node passed -0.19 V in both the 0.9 V and the 1.0 V turn. A diagnostic current source in a scratch copy that took the node to -0.2 V within 0.3 ms of the 0.9 V turn moved the falling threshold from 0.4847 V to 0.5667 V (109.7 mV), close to the 10 V/s figure, so the boost's dead band is the cause. The divider is not: the tap stayed at 0.221 to 0.224 of VOUT in both turns.
 
 Fix
-   Open. The hysteresis row is read on the committed ramp and is met, and the open item stays in the pending list with these figures.
+   Open. A falling boost that conducts from the turn needs its own node whose rest level does not depend on the rising current. The hysteresis row is read on the committed ramp and is met, and the open item stays in the pending list with these figures.
