@@ -5,7 +5,7 @@ BENCH ?= top
 CORNER ?= tt
 APT_PACKAGES := make patch rsync git
 
-.PHONY: setup main test pytest signoff bench savelist clean
+.PHONY: setup main test pytest signoff bench savelist layout clean
 
 setup:
 	@if command -v apt-get >/dev/null 2>&1; then \
@@ -31,6 +31,9 @@ signoff:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cs_core.py
 
 savelist:
 	$(PYTHON) -m measure.savelist cells > benches/stress_nodes.inc

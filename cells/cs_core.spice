@@ -7,8 +7,4 @@ xring VIN STOP CLK VSS cs_ring
 xphase VIN CLK STOP P1 P2 VSS cs_phase
 xdrive1 VIN P1 PH1 VSS cs_driver
 xdrive2 VIN P2 PH2 VSS cs_driver
-
-xw1 CLK VSS cparasitic c=2f
-xw2 P1 VSS cparasitic c=2f
-xw3 P2 VSS cparasitic c=2f
 .ends cs_core

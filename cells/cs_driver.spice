@@ -11,9 +11,4 @@ xn3 y3 y2 VSS VSS sg13_lv_nmos w=0.6u l=1u
 
 xp4 Y y3 VIN VIN sg13_lv_pmos w=150u l=0.5u ng=20
 xn4 Y y3 VSS VSS sg13_lv_nmos w=3u l=1u
-
-* wire loads
-xw1 y1 VSS cparasitic c=2f
-xw2 y2 VSS cparasitic c=2f
-xw3 y3 VSS cparasitic c=2f
 .ends cs_driver

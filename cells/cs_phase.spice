@@ -31,11 +31,4 @@ xpd2a e2 P2 VIN VIN sg13_lv_pmos w=0.8u l=1u
 xnd2a e2 P2 VSS VSS sg13_lv_nmos w=0.15u l=12u
 xpd2b D2 e2 VIN VIN sg13_lv_pmos w=0.8u l=1u
 xnd2b D2 e2 VSS VSS sg13_lv_nmos w=0.15u l=12u
-
-* wire loads
-xw1 CLKB VSS cparasitic c=2f
-xw2 e1 VSS cparasitic c=2f
-xw3 e2 VSS cparasitic c=2f
-xw4 D1 VSS cparasitic c=2f
-xw5 D2 VSS cparasitic c=2f
 .ends cs_phase

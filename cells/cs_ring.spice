@@ -34,11 +34,4 @@ xstop n5 STOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * clock buffer
 xpb CLK n3 VIN VIN sg13_lv_pmos w=0.8u l=1u
 xnb CLK n3 VSS VSS sg13_lv_nmos w=0.15u l=12u
-
-* wire loads
-xw1 n1 VSS cparasitic c=2f
-xw2 n2 VSS cparasitic c=2f
-xw3 n3 VSS cparasitic c=2f
-xw4 n4 VSS cparasitic c=2f
-xw5 n5 VSS cparasitic c=2f
 .ends cs_ring
