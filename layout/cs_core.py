@@ -284,7 +284,7 @@ def draw_half(frame, own_d, other_d):
 RA, RB, RP = 1.3, 2.2, 3.2
 RING_VSS = (0.0, 0.9)
 RING_VIN = (4.55, 5.65)
-RING_LEVELS = {"n1": 3.3, "n4": 3.3, "n2": 3.75, "n3": 4.2, "n5": 4.65, "CLK": 5.1, "CLKB": 5.55, "STOP": 6.0}
+RING_LEVELS = {"n1": 3.3, "n3": 3.3, "n2": 3.75, "n5": 3.75, "n4": 4.2, "CLK": 4.65, "CLKB": 5.1, "STOP": 5.55}
 PITCH = 13.3
 
 
@@ -337,14 +337,15 @@ def draw_clock(frame, c):
 
 
 def draw_ring(frame, c0):
-    draw_clock(frame, c0)
-    stages = [("0.8u", "n5", "n1"), ("0.8u", "n1", "n2"), ("0.8u", "n2", "n3"),
-              ("0.8u", "n3", "n4"), ("0.24u", "n4", "n5")]
+    # folded order, so that no stage output runs more than two columns
+    stages = [("0.8u", "n5", "n1"), ("0.24u", "n4", "n5"), ("0.8u", "n1", "n2"),
+              ("0.8u", "n3", "n4"), ("0.8u", "n2", "n3")]
     for index, (width, inp, out) in enumerate(stages):
-        draw_stage(frame, c0 + PITCH * (index + 1), width, inp, out)
+        draw_stage(frame, c0 + PITCH * index, width, inp, out)
+    draw_clock(frame, c0 + PITCH * 5)
 
-    # stop switch across the last stage output
-    xs = c0 + PITCH * 6 + 0.2
+    # stop switch beside the first column, next to the last stage output
+    xs = c0 - 1.5
     stop = Device(frame, "nmos", "0.3u", "0.13u", xs, RA)
     stop.extend(1, RING_VSS[1])
     frame.box("m1", xs - 0.45, RA + 0.02, xs + 0.23, RA + 0.28)
@@ -353,20 +354,20 @@ def draw_ring(frame, c0):
     frame.box("poly", centre - 0.15, RA + 0.45, centre + 0.15, RA + 0.83)
     contact(frame, centre, RA + 0.68)
     pin(frame, "STOP", centre, RA + 0.68, RING_LEVELS["STOP"])
-    return xs + stop.width
+    return xs - 0.455, c0 + PITCH * 5 + 13.16
 
 
 # floorplan: left half mirrored about x = 0, ring flipped so that both VIN rails meet
 RING_TOP = VIN_RAIL[0] + RING_VIN[1]
-C0 = -3.0 - 3 * PITCH
+C0 = -1.3 - 3 * PITCH
 left = Frame(sx=-1, nets={"P": "P1", "E": "E1", "D": "D1", "DIN": "D2", "CK": "CLK", "PH": "PH1"})
 right = Frame(nets={"P": "P2", "E": "E2", "D": "D2", "DIN": "D1", "CK": "CLKB", "PH": "PH2"})
 half_end, ph1_label = draw_half(left, "D1", "D2")
 _, ph2_label = draw_half(right, "D2", "D1")
 ring = Frame(sy=-1, oy=RING_TOP, nets={"STOP": "STOP"})
-ring_end = draw_ring(ring, C0)
+ring_start, ring_end = draw_ring(ring, C0)
 
-x_min, x_max = C0 - 1.2, max(ring_end, -half_end) + 1.2
+x_min, x_max = ring_start - 1.2, max(ring_end, -half_end) + 1.2
 ring_level = {net: ring.y(level) for net, level in RING_LEVELS.items()}
 jog("CLK", -0.45, ring_level["CLK"], BAND["CK"])
 jog("CLKB", 0.45, ring_level["CLKB"], BAND["CK"])
