@@ -15,7 +15,7 @@ setup:
 # whole circuit at the typical corner, with its plot
 # --at gives one run, where each row variant at tt would otherwise run the bench again
 # the plot is drawn even when a row misses, and the target then fails
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) top --corner tt --at vdd=0.3; status=$$?; \
 	$(PYTHON) -m measure.plot build/signoff/coldstart.sim.top/spec/top/tt_vdd_0.3/top.raw doc/top_tt.png \
 	  && exit $$status
@@ -25,7 +25,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; done; exit $$status
 

@@ -17,8 +17,8 @@ xdut vout ready 0 cs_detect
 xls1 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xls2 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xls3 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xls4 0 ready 0 0 sg13_lv_pmos w=1.6u l=1u
-xls5 0 ready 0 0 sg13_lv_pmos w=1.6u l=1u
+xls4 0 ready 0 0 sg13_lv_pmos w=0.8u l=0.5u
+xls5 0 ready 0 0 sg13_lv_pmos w=0.8u l=0.5u
 xroute ready 0 cparasitic c=10f
 
 * a 0.5 us step limit: 1 us stopped some mismatch samples at the falling edge at ff_hot

@@ -5,7 +5,8 @@ xpi CLKB CLK VIN VIN sg13_lv_pmos w=0.8u l=1u
 xni CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=12u
 
 * nor 1
-xp1s p1s STOP VIN VIN sg13_lv_pmos w=1.6u l=1u
+* stop device at the w/l of the stack in a quarter of its area: its gate couples the input edge onto READY
+xp1s p1s STOP VIN VIN sg13_lv_pmos w=0.8u l=0.5u
 xp1c p1c CLK p1s VIN sg13_lv_pmos w=1.6u l=1u
 xp1d P1 D2 p1c VIN sg13_lv_pmos w=1.6u l=1u
 xn1c P1 CLK VSS VSS sg13_lv_nmos w=0.3u l=1u
@@ -13,7 +14,7 @@ xn1d P1 D2 VSS VSS sg13_lv_nmos w=0.3u l=1u
 xn1s P1 STOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * nor 2
-xp2s p2s STOP VIN VIN sg13_lv_pmos w=1.6u l=1u
+xp2s p2s STOP VIN VIN sg13_lv_pmos w=0.8u l=0.5u
 xp2c p2c CLKB p2s VIN sg13_lv_pmos w=1.6u l=1u
 xp2d P2 D1 p2c VIN sg13_lv_pmos w=1.6u l=1u
 xn2c P2 CLKB VSS VSS sg13_lv_nmos w=0.3u l=1u
