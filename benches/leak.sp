@@ -16,13 +16,21 @@ vhold hold 0 0.75
 rhold hold vout 1k
 
 .save i(vteg)
-.tran 10u 2m
+
+* steps capped at 0.5 us, as in the closed-loop benches: with the 10 us default the chain stopped
+* with "timestep too small" in the stage-3 box diode within 50 us at 0 C and 300 mV
+.tran 10u 2m 0 0.5u
 
 .control
 run
-meas tran input avg i(vteg) from=1.5m to=2m
-let core_leak_na = -input * 1e9
-echo "core_leak_na = $&core_leak_na"
+let last = length(time) - 1
+if time[last] > 1.99m
+  meas tran input avg i(vteg) from=1.5m to=2m
+  let core_leak_na = -input * 1e9
+  echo "core_leak_na = $&core_leak_na"
+else
+  echo "leak: the run ended early, so no figure"
+end
 .endc
 
 .end

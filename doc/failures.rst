@@ -170,3 +170,39 @@ Cause
 
 Fix
    Open. A falling boost that conducts from the turn needs its own node whose rest level does not depend on the rising current. The hysteresis row is read on the committed ramp and is met, and the open item stays in the pending list with these figures.
+
+READY above 30 mV at power-up with 400 mV input
+-----------------------------------------------
+
+Symptom
+   Before its first rise READY reached 38.9 mV at tt and 31.9 mV at ss_cold with 400 mV input on the schematic (startup bench, runs of the clean-clone sign-off that the ready_false row did not judge, since it looked at each corner's own input only). On the extracted core it reached 35.5 mV at tt and 300 mV, 54.8 mV at tt and 400 mV and 37.8 mV at ff_hot.
+
+Cause
+   The input edge couples onto READY, which nothing drives while VOUT is near 0 V, mostly through the gates of the two STOP-gated PMOS of the phase generator's NOR stacks (1.6/1 um, source on VIN). The extraction added STOP's wiring capacitance to VIN (2.46 fF), clk (2.41 fF) and clkb (2.34 fF). With those two devices drawn at 0.8/0.5 um in a scratch copy, READY's highest level at tt and 400 mV fell from 38.98 to 13.82 mV on the schematic.
+
+Fix
+   The two stop devices are 0.8/0.5 um, the same w/l and drive in a quarter of the gate area. The STOP track is shielded from the clock tracks and the VIN rail in the layout. The ready_false row is judged at 300 and 400 mV at every corner.
+
+Leak bench stopped at 0 C and 300 mV
+------------------------------------
+
+Symptom
+   At the crossings ss at 0 C and 300 mV, fs at 0 C and 300 mV and ss at 0 C with bcs capacitors the leak bench stopped with "timestep too small" within 50 us in the stage-3 box diode, and then printed ``core_leak_na = -0`` from a measure that had not run.
+
+Cause
+   The bench had no step limit, so the 10 us default applied, the case of the first start-up failure above. With a 0.5 us limit the same bench completed at ss_cold (0.278 nA).
+
+Fix
+   The leak bench caps the step at 0.5 us and prints its figure only when the run has reached its end.
+
+Start-up from 0 V stopped again on the extracted core
+-----------------------------------------------------
+
+Symptom
+   With the extracted core the startup bench at ss_cold and 400 mV stopped with "timestep too small" at 27.9 us, naming the stage-3 box diode, while the schematic had completed. The pump nodes stood between -8 mV and 0.24 V at the stop, so no junction was forward-biased.
+
+Cause
+   The 0.5 us step limit. In scratch copies with limits of 0.4 and 0.25 us the same run completed, with peaks of 0.746412 and 0.746423 V and READY at 0.4338 ms in both.
+
+Fix
+   The startup bench caps the step at 0.25 us. Its run at ss_cold and 400 mV took 189 s against 167 s with 0.4 us.
