@@ -1,11 +1,12 @@
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+# the crossings run is no part of the sign-off
+CONFIGS := $(filter-out signoff/crossings.toml,$(wildcard signoff/*.toml))
 CONFIG ?= signoff/coldstart.toml
 BENCH ?= top
 CORNER ?= tt
 APT_PACKAGES := make patch rsync git
 
-.PHONY: setup main test pytest signoff bench savelist clean
+.PHONY: setup main test pytest signoff bench crossings savelist clean
 
 setup:
 	@if command -v apt-get >/dev/null 2>&1; then \
@@ -31,6 +32,10 @@ signoff:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches at the crossings of the operating ranges, into doc/crossings.rst
+crossings:
+	$(PYTHON) -m measure.crossings
 
 savelist:
 	$(PYTHON) -m measure.savelist cells > benches/stress_nodes.inc
