@@ -1,11 +1,12 @@
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+# the crossings run is no part of the sign-off
+CONFIGS := $(filter-out signoff/crossings.toml,$(wildcard signoff/*.toml))
 CONFIG ?= signoff/coldstart.toml
 BENCH ?= top
 CORNER ?= tt
 APT_PACKAGES := make patch rsync git
 
-.PHONY: setup main test pytest signoff bench savelist layout clean
+.PHONY: setup main test pytest signoff bench layout crossings savelist clean
 
 setup:
 	@if command -v apt-get >/dev/null 2>&1; then \
@@ -34,6 +35,10 @@ bench:
 
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cs_core.py
+
+# block benches at the crossings of the operating ranges, into doc/crossings.rst
+crossings: layout
+	$(PYTHON) -m measure.crossings
 
 savelist:
 	$(PYTHON) -m measure.savelist cells > benches/stress_nodes.inc
