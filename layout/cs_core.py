@@ -115,16 +115,29 @@ def contact(frame, x, y):
     frame.box("m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 
-# a Metal1 pad taken by a Metal2 stub up or down to the net's Metal3 track
-def pin(frame, net, x, y, level):
+def landing(frame, x, y):
     frame.box("m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
     frame.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# a Metal1 pad taken by a Metal2 stub up or down to the net's Metal3 track
+def pin(frame, net, x, y, level):
+    landing(frame, x, y)
     PINS.append((frame.net(net), frame.x(x), frame.y(y), frame.y(level)))
 
 
 def jog(net, x, level1, level2):
     PINS.append((net, x, level1, level2))
     PINS.append((net, x, level2, level1))
+
+
+def via1(x, y):
+    GLOBAL.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def metal2(net, x1, y1, x2, y2):
+    GLOBAL.box("m2", x1, y1, x2, y2)
+    SEGMENTS.append(("m2", net, x1, y1, x2, y2))
 
 
 def draw_routing():
@@ -167,7 +180,7 @@ L_PAD = 6.355
 PH_BAR = (5.9, 6.8)
 PH_STRAP = (5.1, 8.0)
 VIN_RAIL = (15.4, 16.5)
-BAND = {"P": 3.3, "E": 3.75, "D1": 4.2, "D2": 4.65, "CK": 5.1, "STOP": 5.55}
+BAND = {"P": 3.3, "E": 3.75, "D1": 4.2, "D2": 4.65, "CK": 5.1, "VSS": 5.55, "STOP": 6.0}
 
 
 def connector(frame, device, top, bottom, width=None):
@@ -187,7 +200,7 @@ def draw_half(frame, own_d, other_d):
     levels = dict(BAND, D=BAND[own_d], DIN=BAND[other_d])
 
     # nor: three stacked PMOS, three parallel NMOS
-    ps = Device(frame, "pmos", "1.6u", "1u", XO, Y_P)
+    ps = Device(frame, "pmos", "0.8u", "0.5u", XO + 0.25, Y_P)
     pc = Device(frame, "pmos", "1.6u", "1u", XO + 1.98, Y_P)
     pd = Device(frame, "pmos", "1.6u", "1u", XO + 3.96, Y_P)
     ns = Device(frame, "nmos", "0.3u", "0.13u", XO + 0.84 - 0.405, Y_N)
@@ -195,7 +208,7 @@ def draw_half(frame, own_d, other_d):
     nd = Device(frame, "nmos", "0.3u", "1u", XO + 3.96, Y_N)
     ps.extend(0, VIN_RAIL[0])
     for left, right in ((ps, pc), (pc, pd)):
-        frame.box("m1", left.strip(1)[0], Y_P, right.strip(0)[2], Y_P + 1.6)
+        frame.box("m1", left.strip(1)[0], Y_P, right.strip(0)[2], Y_P + left.height)
     ns.extend(0, VSS_RAIL[1])
     nc.extend(0, VSS_RAIL[1])
     nd.extend(1, VSS_RAIL[1])
@@ -277,14 +290,14 @@ def draw_half(frame, own_d, other_d):
     frame.box("m2", p.strip(1)[0], PH_STRAP[0], bar_end, PH_STRAP[1])
     xa, xb = sorted((frame.x(p.strip(1)[0]), frame.x(bar_end)))
     SEGMENTS.append(("m2", frame.net("PH"), xa, PH_STRAP[0], xb, PH_STRAP[1]))
-    return frame.x(bar_end), (frame.x(bar_end - 1.0), (PH_BAR[0] + PH_BAR[1]) / 2)
+    return frame.x(bar_end), (frame.x(bar_end - 1.0), (PH_BAR[0] + PH_BAR[1]) / 2), frame.x(pc.gate_centre())
 
 
 # ring: five stages and the clock column, drawn upright and flipped above the halves
 RA, RB, RP = 1.3, 2.2, 3.2
 RING_VSS = (0.0, 0.9)
 RING_VIN = (4.55, 5.65)
-RING_LEVELS = {"n1": 3.3, "n3": 3.3, "n2": 3.75, "n5": 3.75, "n4": 4.2, "CLK": 4.65, "CLKB": 5.1, "STOP": 5.55}
+RING_LEVELS = {"n1": 3.3, "n3": 3.3, "n2": 3.75, "n5": 3.75, "n4": 4.2, "CLK": 4.65, "CLKB": 5.1}
 PITCH = 13.3
 
 
@@ -353,8 +366,8 @@ def draw_ring(frame, c0):
     centre = stop.gate_centre()
     frame.box("poly", centre - 0.15, RA + 0.45, centre + 0.15, RA + 0.83)
     contact(frame, centre, RA + 0.68)
-    pin(frame, "STOP", centre, RA + 0.68, RING_LEVELS["STOP"])
-    return xs - 0.455, c0 + PITCH * 5 + 13.16
+    landing(frame, centre, RA + 0.68)
+    return xs - 0.455, c0 + PITCH * 5 + 13.16, (frame.x(centre), frame.y(RA + 0.68))
 
 
 # floorplan: left half mirrored about x = 0, ring flipped so that both VIN rails meet
@@ -362,16 +375,36 @@ RING_TOP = VIN_RAIL[0] + RING_VIN[1]
 C0 = -1.3 - 3 * PITCH
 left = Frame(sx=-1, nets={"P": "P1", "E": "E1", "D": "D1", "DIN": "D2", "CK": "CLK", "PH": "PH1"})
 right = Frame(nets={"P": "P2", "E": "E2", "D": "D2", "DIN": "D1", "CK": "CLKB", "PH": "PH2"})
-half_end, ph1_label = draw_half(left, "D1", "D2")
-_, ph2_label = draw_half(right, "D2", "D1")
+half_end, ph1_label, _ = draw_half(left, "D1", "D2")
+_, ph2_label, clkb_x = draw_half(right, "D2", "D1")
 ring = Frame(sy=-1, oy=RING_TOP, nets={"STOP": "STOP"})
-ring_start, ring_end = draw_ring(ring, C0)
+ring_start, ring_end, (stop_x, stop_y) = draw_ring(ring, C0)
 
 x_min, x_max = ring_start - 1.2, max(ring_end, -half_end) + 1.2
 ring_level = {net: ring.y(level) for net, level in RING_LEVELS.items()}
+# CLKB comes down at its own gate column, which leaves the middle to STOP
 jog("CLK", -0.45, ring_level["CLK"], BAND["CK"])
-jog("CLKB", 0.45, ring_level["CLKB"], BAND["CK"])
-jog("STOP", 0.0, ring_level["STOP"], BAND["STOP"])
+jog("CLKB", clkb_x, ring_level["CLKB"], BAND["CK"])
+
+# STOP runs on Metal2 over the ring VSS rail beside a VSS line, then drops between two VSS columns
+# and over a VSS spine to a track of its own, which a VSS track screens from the band. READY has no
+# driver at power-up, so any coupling from VIN or a clock raises its false level.
+drop = 0.65
+stop_level, shield_level = ring.y(0.3), ring.y(0.75)
+metal2("STOP", stop_x - 0.1, stop_y - 0.145, stop_x + 0.1, stop_level + 0.1)
+metal2("STOP", stop_x - 0.1, stop_level - 0.1, drop + 0.1, stop_level + 0.1)
+PINS.append(("STOP", drop, stop_level, BAND["STOP"]))
+metal2("VSS", stop_x + 0.35, shield_level - 0.1, drop - 0.45, shield_level + 0.1)
+for x in range(int(stop_x) + 1, 0, 6):
+    via1(x, shield_level)
+GLOBAL.box("m1", drop - 0.24, VSS_RAIL[1], drop + 0.24, VIN_RAIL[0] - 0.55)
+for x, bottom in ((drop - 0.45, VSS_RAIL[0]), (drop + 0.45, BAND["VSS"] - 0.145)):
+    metal2("VSS", x - 0.1, bottom, x + 0.1, shield_level + 0.1)
+    GLOBAL.box("via2", x - 0.095, BAND["VSS"] - 0.095, x + 0.095, BAND["VSS"] + 0.095)
+via1(drop - 0.45, VSS_RAIL[0] + 0.2)
+via1(drop - 0.45, VSS_RAIL[0] + 0.7)
+GLOBAL.box("m3", -1.785, BAND["VSS"] - 0.1, 1.785, BAND["VSS"] + 0.1)
+SEGMENTS.append(("m3", "VSS", -1.785, BAND["VSS"] - 0.1, 1.785, BAND["VSS"] + 0.1))
 
 # rails, wells and ties; the rails that feed the drivers are widened between the rows
 GLOBAL.box("m1", x_min, VSS_RAIL[0] - 0.15, x_max, VSS_RAIL[1] + 0.15)
@@ -387,11 +420,10 @@ for x in [x_min + 1.0 + 6.0 * k for k in range(int((x_max - x_min - 2.0) / 6.0) 
 
 # supply straps between the two VSS rails at both ends
 for x in (x_min + 0.4, x_max - 0.4):
-    GLOBAL.box("m2", x - 0.3, VSS_RAIL[0], x + 0.3, ring.y(RING_VSS[0]))
-    SEGMENTS.append(("m2", "VSS", x - 0.3, VSS_RAIL[0], x + 0.3, ring.y(RING_VSS[0])))
+    metal2("VSS", x - 0.3, VSS_RAIL[0], x + 0.3, ring.y(RING_VSS[0]))
     for y in (VSS_RAIL[0] + 0.45, ring.y(RING_VSS[0]) - 0.45):
-        for dy in (-0.25, 0.25):
-            GLOBAL.box("via1", x - 0.095, y + dy - 0.095, x + 0.095, y + dy + 0.095)
+        via1(x, y - 0.25)
+        via1(x, y + 0.25)
 
 draw_routing()
 check_routing()
