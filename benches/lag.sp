@@ -27,9 +27,10 @@ vsecond second 0 pwl(0 0 1m 0.45 {t1} {rise - 0.04} {t2} {rise + 0.04} {t3} {mid
 + {t5} {fall + 0.04} {t6} {fall - 0.04} {t7} {middle} {t8} {middle})
 rsecond second vout {pass == 2 ? 100k : 1e15}
 
-* closed-loop slope at 400 mV input near the rising threshold, from the pump at each temperature,
-* switched onto VOUT after the low hold
-bfast fast 0 v = time < {t8} ? {middle} : min({middle} + (temper > 50 ? 12.1e3 : (temper < 10 ? 2.6e3 : 6.8e3)) * (time - {t8}), 1.1)
+* closed-loop slope at 400 mV input near the rising threshold, switched onto VOUT after the low hold:
+* the pump's net current into VOUT held at 0.75 V, without the detector, over 20 pF, on the extracted
+* core (115.2 nA at tt, 42.1 at ss_cold, 216.4 at ff_hot); measure again when the ring or pump changes
+bfast fast 0 v = time < {t8} ? {middle} : min({middle} + (temper > 50 ? 10.82e3 : (temper < 10 ? 2.11e3 : 5.76e3)) * (time - {t8}), 1.1)
 vgate gate 0 pwl(0 0 {t8 - 1u} 0 {t8} {pass == 2 ? 1 : 0})
 sfast fast vout gate 0 fastpath
 .model fastpath sw vt=0.5 vh=0.1 ron=1k roff=1e15

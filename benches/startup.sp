@@ -17,9 +17,11 @@ bsense rel 0 v=v(vout) > 0.3 ? v(ready)-0.5*v(vout) : -0.2
 
 .save v(vin) v(vout) v(ready) v(rel)
 
-* as in the closed-loop bench: shunt of 1e15 and steps of at most 0.5 us for the detector
+* shunt of 1e15 as in the closed-loop bench; steps of at most 0.25 us, because 0.5 us stopped the
+* extracted chain at ss_cold and 400 mV with "timestep too small" at 28 us, while 0.4 and 0.25 us
+* agreed within 0.1 mV on the peak
 .option rshunt=1e15
-.tran 5u 60m 0 0.5u uic
+.tran 5u 60m 0 0.25u uic
 
 .control
 * stop once READY has risen and fallen again, past the peak

@@ -199,10 +199,10 @@ Start-up from 0 V stopped again on the extracted core
 -----------------------------------------------------
 
 Symptom
-   With the extracted core the startup bench at ss_cold and 400 mV stopped with "timestep too small" at 27.9 us, naming the stage-3 box diode, while the schematic had completed. The pump nodes stood between -8 mV and 0.24 V at the stop, so no junction was forward-biased.
+   With the first drawn core the startup bench at ss_cold and 400 mV stopped with "timestep too small" at 27.9 us, naming the stage-3 box diode, while the schematic had completed. The pump nodes stood between -8 mV and 0.24 V at the stop, so no junction was forward-biased. The redrawn core stopped the same way at 25.2 us.
 
 Cause
-   The 0.5 us step limit. In scratch copies with limits of 0.4 and 0.25 us the same run completed, with peaks of 0.746412 and 0.746423 V and READY at 0.4338 ms in both.
+   The 0.5 us step limit. In scratch copies of the first drawn core, limits of 0.4 and 0.25 us completed the same run with peaks of 0.746412 and 0.746423 V and READY at 0.4338 ms in both. With the redrawn core 0.25 us completed it (peak 0.74662 V, READY at 0.4323 ms).
 
 Fix
-   The startup bench caps the step at 0.25 us. Its run at ss_cold and 400 mV took 189 s against 167 s with 0.4 us.
+   The startup bench caps the step at 0.25 us. On the first drawn core its run at ss_cold and 400 mV took 189 s against 167 s with 0.4 us.
