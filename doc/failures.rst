@@ -181,7 +181,7 @@ Cause
    The input edge couples onto READY, which nothing drives while VOUT is near 0 V, mostly through the gates of the two STOP-gated PMOS of the phase generator's NOR stacks (1.6/1 um, source on VIN). The extraction added STOP's wiring capacitance to VIN (2.46 fF), clk (2.41 fF) and clkb (2.34 fF). With those two devices drawn at 0.8/0.5 um in a scratch copy, READY's highest level at tt and 400 mV fell from 38.98 to 13.82 mV on the schematic.
 
 Fix
-   The two stop devices are 0.8/0.5 um, the same w/l and drive in a quarter of the gate area. The STOP track is shielded from the clock tracks and the VIN rail in the layout. The ready_false row is judged at 300 and 400 mV at every corner.
+   The two stop devices are 0.8/0.5 um, the same w/l and drive in a quarter of the gate area. The STOP track is shielded from the clock tracks and the VIN rail in the layout. The ready_false row is judged at 300 and 400 mV at every corner. On the redrawn, extracted core (``signoff sim`` of the startup bench) READY's highest level before its rise is 7.7 and 12.4 mV at tt, 7.5 and 10.8 mV at ss_cold and 4.6 and 8.7 mV at ff_hot, at 300 and 400 mV. STOP's extracted coupling is 0.47 fF to VIN, 0.14 fF to clk and 0.06 fF to clkb, and 18.6 fF to VSS.
 
 Leak bench stopped at 0 C and 300 mV
 ------------------------------------
