@@ -26,6 +26,9 @@ bsense rel 0 v=v(ready)-0.5*v(vout)
 
 * with the 5 us default cap the loop stopped with "timestep too small" in the stage-3 box diode as
 * READY fell, so steps are capped at 0.5 us
+* with the extracted core and the default gmin of 1e-12 the loop stopped the same way at 25 us at
+* ss_cold and 400 mV; 1e-14 completes it and keeps 0.5 pA per junction off the detector's nodes
+.option gmin=1e-14
 .tran 5u 60m 0 0.5u
 
 .control

@@ -157,7 +157,7 @@ Cause
    READY's pull-down was limited by a zero-Vgs device that carries 16 pA at ss_cold, too little for the 100 fF on READY, so the ring restarted against a READY at mid-level. With the limit biased from the tap the same run completed (peak 0.964 V, two cycles).
 
 Fix
-   The output stage's limit takes its gate from the tap.
+   The output stage's limit took its gate from the tap. That run completed, but once the detector's wire loads and a stronger boost were added the stop came back at 8.9 ms, and biasing the two inner stage limits from the tap as well stopped the loop at every corner, so only the output stage's limit keeps its gate on the tap and the row stayed open. On the extracted core the same run stopped at 25.2 us, just after the input edge, with the pump nodes between 0.02 and 0.69 V and the ring's first clock edge under way. In scratch copies of the top bench at ss_cold and 400 mV, ``.option gmin=1e-14``, ``chgtol=1e-16`` and ``method=trap`` each carried the first 30 us, while ``itl4=100``, ``abstol=1e-14``, ``maxord=2`` and ``vntol=1e-7`` did not. With gmin at 1e-14 the whole run completed with two cycles and a peak of 0.887 V in 6.6 minutes (chgtol took 8.2 minutes), and tt and ff_hot gave the same cycles and peaks within 0.3 mV. The top bench sets gmin to 1e-14.
 
 Falling threshold at ss_cold depends on where the ramp turns
 ------------------------------------------------------------

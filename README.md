@@ -69,7 +69,7 @@ The lag bench also gives the detector's supply current at mid-hysteresis and its
 | cs_ring | cells/cs_ring.spice | five stacked inverters, STOP as a pull-down on the fifth stage |
 | cs_phase | cells/cs_phase.spice | cross-coupled NOR pair with delay inverters, STOP forces both phases low |
 | cs_driver | cells/cs_driver.spice | tapered inverter chain for one phase |
-| cs_core | cells/cs_core.spice | ring, phase generator and two drivers with their wire loads |
+| cs_core | cells/cs_core.spice, layout/cs_core.py | ring, phase generator and two drivers, drawn and simulated as extracted |
 | cs_pump | cells/cs_pump.spice | four cross-coupled Dickson stages, eight 1 pF cap_cmim |
 | cs_detect | cells/cs_detect.spice | PMOS-diode and capacitive divider, PTAT comparator with switched reference units, slope-boosted tails, second stage, buffer and output stage |
 | cs_chain | cells/cs_chain.spice | core, pump and the phase route loads |
@@ -84,8 +84,10 @@ On a fresh machine two commands do all the set-up, each installing the Debian an
 | Command | What it does |
 |---|---|
 | `make main` | the whole circuit once at tt and 300 mV (bench top), printing its figures and writing doc/top_tt.png with VOUT and READY |
-| `make test` | pytest on the measurement package, then `signoff run` whole on every configuration in signoff/ (this is what .ci/run calls) |
+| `make test` | pytest on the measurement package, then the layout, then `signoff run` whole on every configuration in signoff/ except the crossings (this is what .ci/run calls) |
 | `make bench BENCH=pump CORNER=ss_cold` | one bench at one corner |
+| `make layout` | draws cs_core into build/layout/cs_core.gds and writes doc/cs_core_layout.png |
+| `make crossings` | the block benches at the crossings of the ranges, into doc/crossings.rst (not part of CI; `JOBS=N` runs N at a time) |
 | `make savelist` | rewrites benches/stress_nodes.inc, the nodes that the top bench saves for the device-voltage check |
 
 The benches are plain ngspice decks in benches/. Figures that ngspice's meas cannot make (the smaller of two gaps over many periods, counts of READY cycles, averages over whole periods, device voltages) come from the Python package measure/, run as each bench's post step and covered by its pytest tests. Every deck that holds the detector sets rshunt to 1e15, because the closed loop and the detector's regenerative edges stop with "timestep too small" without it, and a lower shunt would move the detector's picoampere reference branch.
@@ -97,11 +99,11 @@ The benches are plain ngspice decks in benches/. Figures that ngspice's meas can
 | pump | cs_chain and cs_detect with STOP at VSS, VOUT held at 0.9 V | net_na |
 | phase | cs_chain with STOP at VSS, VOUT held at 0.75 V | gap_pct, freq_khz |
 | ring | cs_core with STOP at VSS and at 30 mV | freq_khz, freq_ratio_30mv |
-| detect | cs_detect, VOUT ramped through 100 kOhm at 100 V/s up to 1.0 V and down | rise_v, fall_v, hyst_mv, slope_error_pct, ready_low_mv |
+| detect | cs_detect, VOUT ramped through 100 kOhm at 100 V/s up to 1.0 V and down, READY loaded by the core's stop gates | rise_v, fall_v, hyst_mv, slope_error_pct, ready_low_mv |
 | lag | cs_detect, the detect ramp, then 10 V/s segments of 80 mV around each threshold, holds at mid-hysteresis and a ramp at the closed-loop slope at 400 mV | lag_rise_mv, lag_fall_mv, supply_high_na, supply_low_na, delay_us |
 | leak | cs_chain with STOP high | core_leak_na |
 
-The closed-loop slopes in the lag bench (6.8 mV/us at 27 C, 2.6 at 0 C and 12.1 at 70 C) are the pump's net current, without the detector, into VOUT held at 0.75 V at 400 mV input over 20 pF, taken from the first cut at tt, ss_cold and ff_hot. The present pump gives 6.79, 2.62 and 12.15 mV/us, and the slopes must be measured again when the ring or the pump changes.
+The closed-loop slopes in the lag bench (5.76 mV/us at 27 C, 2.11 at 0 C and 10.82 at 70 C) are the pump's net current, without the detector, into VOUT held at 0.75 V at 400 mV input over 20 pF, measured on the extracted core with a scratch copy of the pump bench (115.2, 42.1 and 216.4 nA at tt, ss_cold and ff_hot). They must be measured again when the ring or the pump changes.
 
 signoff/coldstart.toml holds every locked row of the specification and the project's own rows at tt, ss_cold and ff_hot, with the planted detector fault (one divider diode drawn as an NMOS). signoff/coldstart_skew.toml holds the detector rows at the skewed corners sf and fs at 0 C and 70 C.
 
