@@ -14,44 +14,50 @@ A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold fr
 
 ## Results
 
-Every figure below is from the schematic (no layout or model exists yet), from one `make test` run of `signoff run signoff/coldstart.toml` and `signoff run signoff/coldstart_skew.toml`. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV. Figures marked (sim) are from `signoff sim` of the same bench, because signoff run reports only the worst of them.
+Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff run` on signoff/coldstart.toml, signoff/coldstart_skew.toml and signoff/cs_core.toml) at commit 52d31b6. The core (ring, phase generator and drivers) is simulated as extracted from its layout with its wiring capacitance, and the pump and the detector as schematics, because they are not drawn. The detect and lag benches hold no core. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | READY cycles after the first rise, from a 0.5 V preset | top | at least 2 | 2 | 2 | 2 |
 | READY rises that start no cycle | top | 0 | 0 | 0 | 0 |
-| peak VOUT (V) | top | at most 1.2 | 0.787 | 0.732 | 0.939 |
-| peak VOUT at 400 mV (V) | top | at most 1.2 | 0.891 | not measured (pending) | 0.939 |
-| largest device voltage (V) | top | at most 1.32 | 0.787 | 0.732 | 0.939 |
-| hold power, first to third counted READY rise (nW) | top | at most 15 at tt | 7.22 | | |
-| input edge to VOUT = 0.5 V from 0 V (ms) | startup | at most 30 | 0.355 | 2.72 | 0.112 (300 mV) |
-| input edge to READY from 0 V (ms) | startup | at most 30 | 0.589 | 3.98 | 0.250 (300 mV) |
-| highest READY before its rise (mV) | startup | at most 30 | 24.8 | 22.6 | 28.7 |
-| peak VOUT from 0 V at 400 mV (V) | startup | at most 1.2 | 0.816 | 0.758 | 0.933 |
-| net pump current at 0.9 V, 300 mV (nA) | pump | at least 1.5 | 24.2 | 3.22 | 37.7 |
-| non-overlap gap (%) | phase | at least 2 | 6.45 | 7.15 | 4.26 |
-| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 4.64 (sim) | 2.60 | 3.89 (sim) |
-| ring frequency ratio, STOP at 30 mV | ring | at least 0.9 | 1.0004 | 1.0000 | 1.0002 |
-| READY rising threshold (V) | detect | 0.6 to 0.9 | 0.723 | 0.676 | 0.828 |
-| rising threshold, mean + 3 sigma of 30 samples (V) | detect | 0.6 to 0.9 | 0.748 | 0.701 | 0.860 |
-| hysteresis (mV) | detect | 40 to 150 | 78 | 123 | 67 |
-| ramp slope error near the thresholds (%) | detect | at most 10 | 0.2 | 0.01 | 4.4 |
-| lag at 100 V/s, rising and falling (mV) | lag | at most 20 | 10.4, 7.6 | 16.1, 17.0 | 2.7, 2.3 |
-| core leakage, STOP high (nA) | leak | at most 10 at tt | 4.59 | | |
+| peak VOUT (V) | top | at most 1.2 | 0.779 | 0.718 | 0.932 |
+| peak VOUT at 400 mV (V) | top | at most 1.2 | 0.875 | 0.887 | 0.932 |
+| largest device voltage (V) | top | at most 1.32 | 0.779 | 0.718 | 0.937 |
+| largest device voltage at 400 mV (V) | top | at most 1.32 | 0.875 | 0.887 | 0.937 |
+| hold power, first to third counted READY rise (nW) | top | at most 15 at tt | 7.18 | | |
+| input edge to VOUT = 0.5 V from 0 V (ms) | startup | at most 30 | 0.438 | 3.89 | 0.128 (300 mV) |
+| input edge to READY from 0 V (ms) | startup | at most 30 | 0.725 | 5.67 | 0.292 (300 mV) |
+| highest READY before its rise, 300 mV (mV) | startup | at most 30 | 7.65 | 7.52 | 4.65 |
+| highest READY before its rise, 400 mV (mV) | startup | at most 30 | 12.4 | 10.8 | 8.73 |
+| peak VOUT from 0 V at 400 mV (V) | startup | at most 1.2 | 0.791 | 0.747 | 0.910 |
+| net pump current at 0.9 V, 300 mV (nA) | pump | at least 1.5 | 19.1 | 2.37 | 26.1 |
+| non-overlap gap (%) | phase | at least 2 | 7.49 | 9.16 | 4.63 |
+| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 6.05 | 6.39 | 4.30 |
+| ring frequency ratio, STOP at 30 mV | ring | at least 0.9 | 1.0011 | 0.9999 | 1.0012 |
+| READY rising threshold (V) | detect | 0.6 to 0.9 | 0.724 | 0.676 | 0.828 |
+| rising threshold, mean -/+ 3 sigma of 30 samples (V) | detect | 0.6 to 0.9 | 0.700 to 0.748 | 0.655 to 0.701 | 0.799 to 0.860 |
+| hysteresis (mV) | detect | 40 to 150 | 78.5 | 122.6 | 67.6 |
+| ramp slope error near the thresholds (%) | detect | at most 10 | 0.20 | 0.01 | 4.49 |
+| lag at 100 V/s, rising and falling (mV) | lag | at most 20 | 10.5, 7.5 | 16.1, 16.9 | 2.7, 2.3 |
+| core leakage, STOP high (nA) | leak | at most 10 at tt | 4.58 | | |
 | start-up time from 0 V, model (ms) | model | at most 30 | not built | not built | not built |
 | model against transistors (%) | agree | at most 15 | not built | not built | not built |
 
 At the skewed corners (coldstart-skew, 300 mV at 0 C and 400 mV at 70 C) the rising threshold is 0.667 (sf_cold), 0.801 (sf_hot), 0.672 (fs_cold) and 0.826 V (fs_hot), and the hysteresis 92, 69, 91 and 72 mV.
 
-The plot doc/top_tt.png, written by `make main` through measure/plot.py, shows VOUT and READY at tt over two hysteresis cycles, from the top run above.
+The drawn core (signoff/cs_core.toml, SIGNOFF PASS in the same run) is 84.41 by 20.85 um, 1760 um2, clean in DRC and LVS with the planted layout fault (the stop switch's gate contact left out) caught by LVS. Its ring runs at 95.0 kHz at tt, 14.2 kHz at ss_cold and 478.6 kHz at ff_hot, against 129.0, 23.1 and 565 kHz for the schematic without wire loads (phase bench, `signoff sim --schematic`), because each ring node carries 8 to 12 fF of wiring. doc/cs_core_layout.png shows it.
 
-The lag bench also gives the detector's supply current at mid-hysteresis and its delay from the rising threshold to READY at the closed-loop slope at 400 mV. These were run with `signoff sim` on the same cells.
+The plot doc/top_tt.png, written by `make main` through measure/plot.py, shows VOUT and READY at tt over two hysteresis cycles.
+
+The lag bench also gives the detector's supply current at mid-hysteresis and its delay from the rising threshold to READY at the closed-loop slope at 400 mV, from the same run.
 
 | Corner | Supply, READY low (nA) | Supply, READY high (nA) | Delay (us) | Slope (mV/us) |
 |---|---|---|---|---|
-| tt | 1.15 | 1.32 | 19.8 | 6.8 |
-| ss_cold | 0.067 | 0.077 | 64.2 | 2.6 |
-| ff_hot | 28.6 | 32.4 | 8.0 | 12.1 |
+| tt | 1.15 | 1.32 | 22.2 | 5.76 |
+| ss_cold | 0.067 | 0.077 | 75.5 | 2.11 |
+| ff_hot | 28.6 | 32.4 | 8.4 | 10.82 |
+
+The crossings of the ranges (ss and ff at 0 and 70 C at 300 and 400 mV, sf, fs and ss with bcs capacitors) are in doc/crossings.rst, run with `make crossings` outside CI.
 
 ## Signal interface
 
@@ -109,8 +115,8 @@ signoff/coldstart.toml holds every locked row of the specification and the proje
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone took 2033 s (34 minutes) of wall time on eight cores and 251 CPU-minutes, more than the 30 minutes aimed at. The 90 mismatch runs of the detect bench and the 60 of the phase bench take most of it. In that run the top bench took 90 s at tt, 169 s at ss_cold and 77 s at ff_hot, with eight runs sharing the cores.
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone took 1646 s (27.4 minutes) of wall time on eight cores and about 184 CPU-minutes, within the 30-minute limit but above the 20 minutes aimed at. The 60 mismatch runs of the phase bench (84 CPU-minutes) and the 90 of the detect bench (52) take most of it. In that run the top bench took 115 s at tt (124 s at 400 mV), 195 s at ss_cold (275 s at 400 mV) and 121 s at ff_hot, each one ngspice thread with eight runs sharing the cores.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet: the real-number model with its start-up and agreement benches, the drawn core, the datasheet, the table of crossings of the ranges, and the planted pump and layout faults. The design review findings with their runs and the design failures met so far are kept under doc/.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet: the real-number model with its start-up and agreement benches, the datasheet and the planted pump fault. It also holds one open finding of the detector: at ss_cold the falling threshold of a 100 V/s ramp depends on where the ramp turned, because the rising and falling boosts share one bias node. The design review findings with their runs and the design failures met so far are kept under doc/.
