@@ -17,9 +17,12 @@ rhold hold vout 1k
 
 .save i(vteg)
 
-* steps capped at 0.5 us, as in the closed-loop benches: with the 10 us default the chain stopped
-* with "timestep too small" in the stage-3 box diode within 50 us at 0 C and 300 mV
-.tran 10u 2m 0 0.5u
+* with the 10 us default step the chain stopped with "timestep too small" in the stage-3 box diode
+* within 50 us at 0 C and 300 mV; with 0.5 us and the default gmin it still stopped at the stop edge
+* with bcs capacitors and at the input edge at ff 70 C and 400 mV, so steps are capped at 0.25 us
+* and gmin is 1e-14, as in the closed-loop benches
+.option gmin=1e-14
+.tran 10u 2m 0 0.25u
 
 .control
 run

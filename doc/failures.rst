@@ -192,8 +192,10 @@ Symptom
 Cause
    The bench had no step limit, so the 10 us default applied, the case of the first start-up failure above. With a 0.5 us limit the same bench completed at ss_cold (0.278 nA).
 
+   On the extracted core, with 0.5 us, the crossings still stopped twice: ss at 0 C and 300 mV with bcs capacitors at the stop edge (300.5 us), and ff at 70 C and 400 mV at the input edge (2.6 us). In scratch copies gmin at 1e-14 carried the first (0.276 nA) but not the second, and gmin at 1e-14 with a 0.25 us limit, or with ``method=trap``, carried the second (185.46 nA both), while ``chgtol=1e-16`` ran past five minutes.
+
 Fix
-   The leak bench caps the step at 0.5 us and prints its figure only when the run has reached its end.
+   The leak bench caps the step at 0.25 us, sets gmin to 1e-14 and prints its figure only when the run has reached its end. At tt it reads 4.577 nA with gmin at 1e-14 and 4.577 nA in the clean-clone run without it.
 
 Start-up from 0 V stopped again on the extracted core
 -----------------------------------------------------
