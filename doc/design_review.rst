@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan, and again after the first cut and after the detector trials. Each finding has its failing case, its severity, the fix that went into the circuit or the benches, and the run that covers it with its result. A second reading of the plan added R2-1 and R2-2. Results come from the clean-clone ``signoff run`` at commit 66719ba, on the schematic before the core was drawn, except where a row names another run. DR-2, DR-3, DR-8, DR-10 and DR-26 give the clean-clone run at commit 52d31b6, in which the core is simulated as extracted from its layout and the pump and detector as schematics. The README's results table holds every row of that later run.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan, and again after the first cut and after the detector trials. Each finding has its failing case, its severity, the fix that went into the circuit or the benches, and the run that covers it with its result. A second reading of the plan added R2-1 and R2-2. Results come from the clean-clone ``signoff run`` at commit 66719ba, on the schematic before the core was drawn, except where a row names another run. DR-2, DR-3, DR-8, DR-10 and DR-26 give the clean-clone run at commit c6cd2b6, in which the core is simulated as extracted from its layout and the pump and detector as schematics. The README's results table holds every row of that later run.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - From 0 V at ss_cold a READY that follows VOUT upward slows a ring whose pull-up carries a STOP device, and VOUT stalls below 0.5 V.
      - blocks a binding row
      - STOP acts on the ring only through a pull-down. The detector holds READY low from VOUT = 0 V (wide buffer pull-up, 100 fF on READY). The NOR stacks' stop devices are 0.8/0.5 um and STOP is shielded from the clocks and VIN in the layout, so the input edge barely lifts READY.
-     - Run at 52d31b6, extracted core: ring frequency ratio with STOP at 30 mV 0.9999 to 1.0012; startup ready_false 4.6 to 12.4 mV at 300 and 400 mV (limit 30), startup_ready 0.29 to 5.67 ms, met at every corner. The earlier run at 66719ba had READY at 38.9 mV at tt and 400 mV, which its row did not judge (design failures).
+     - Run at c6cd2b6, extracted core: ring frequency ratio with STOP at 30 mV 0.9999 to 1.0012; startup ready_false 4.6 to 12.4 mV at 300 and 400 mV (limit 30), startup_ready 0.29 to 5.67 ms, met at every corner. The earlier run at 66719ba had READY at 38.9 mV at tt and 400 mV, which its row did not judge (design failures).
    * - DR-3
      - At 400 mV a fast ring and a slow detector overshoot 1.2 V, worst where no locked row looks.
      - likely miss
      - Ring at 20 kHz at ss_cold, capacitive divider across the diode divider, STOP forcing both phases low, slope-boosted tails in the detector.
-     - top at 400 mV (run at 52d31b6, extracted core): peak 0.875 V (tt), 0.887 V (ss_cold), 0.932 V (ff_hot). lag: delay at the closed-loop slope 22.2 us (tt), 75.5 us (ss_cold), 8.4 us (ff_hot).
+     - top at 400 mV (run at c6cd2b6, extracted core): peak 0.875 V (tt), 0.887 V (ss_cold), 0.932 V (ff_hot). lag: delay at the closed-loop slope 22.2 us (tt), 75.5 us (ss_cold), 8.4 us (ff_hot).
    * - DR-4
      - A trip on one device threshold spreads beyond the 0.6 to 0.9 V window.
      - likely miss
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A fourth-stage node reaches 1.36 V at ff_hot and 400 mV, above the 1.32 V device limit in the substrate.
      - margin
      - The NMOS pairs of stages 3 and 4 sit in isolated p-wells, each box's n-well on its own p-well.
-     - top (run at 52d31b6, extracted core): largest device voltage 0.937 V (ff_hot), 0.875 V (tt, 400 mV), 0.887 V (ss_cold, 400 mV), limit 1.32 V.
+     - top (run at c6cd2b6, extracted core): largest device voltage 0.937 V (ff_hot), 0.875 V (tt, 400 mV), 0.887 V (ss_cold, 400 mV), limit 1.32 V.
    * - DR-9
      - A transient whose step follows the ring takes hours through the holds.
      - margin
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The closed loop stopped with "timestep too small" near 1 ms at tt.
      - blocks every closed-loop row
      - Steps capped at 0.5 us (0.25 us from 0 V), rshunt of 1e15 where the detector is in the deck, box n-wells on their p-wells, gmin of 1e-14 in the closed loop.
-     - top (run at 52d31b6, extracted core): two cycles at tt, ss_cold and ff_hot and at 400 mV at tt and ss_cold. The extracted loop at ss_cold and 400 mV needed gmin at 1e-14, and the startup bench a 0.25 us step limit (design failures).
+     - top (run at c6cd2b6, extracted core): two cycles at tt, ss_cold and ff_hot and at 400 mV at tt and ss_cold. The extracted loop at ss_cold and 400 mV needed gmin at 1e-14, and the startup bench a 0.25 us step limit (design failures).
    * - DR-11
      - The first-cut detector never drove READY.
      - blocks every detector row
@@ -151,7 +151,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A partial READY during start-up passes every row.
      - a stall would pass
      - startup_ready row (30 ms), ready_false read below the rising threshold less 20 mV and judged at 300 and 400 mV.
-     - Run at 52d31b6, extracted core: startup_ready 0.29 to 5.67 ms, ready_false at most 12.4 mV.
+     - Run at c6cd2b6, extracted core: startup_ready 0.29 to 5.67 ms, ready_false at most 12.4 mV.
    * - DR-27
      - Start-up from 0 V stopped at 41 us at ss_cold in the box's substrate diode.
      - blocks startup rows

@@ -14,7 +14,7 @@ A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold fr
 
 ## Results
 
-Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff run` on signoff/coldstart.toml, signoff/coldstart_skew.toml and signoff/cs_core.toml) at commit 52d31b6. The core (ring, phase generator and drivers) is simulated as extracted from its layout with its wiring capacitance, and the pump and the detector as schematics, because they are not drawn. The detect and lag benches hold no core. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
+Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff run` on signoff/coldstart.toml, signoff/coldstart_skew.toml and signoff/cs_core.toml) at commit c6cd2b6. The core (ring, phase generator and drivers) is simulated as extracted from its layout with its wiring capacitance, and the pump and the detector as schematics, because they are not drawn. The detect and lag benches hold no core. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The lag bench also gives the detector's supply current at mid-hysteresis and its
 | ss_cold | 0.067 | 0.077 | 75.5 | 2.11 |
 | ff_hot | 28.6 | 32.4 | 8.4 | 10.82 |
 
-The crossings of the ranges (ss and ff at 0 and 70 C at 300 and 400 mV, sf, fs and ss with bcs capacitors) are in doc/crossings.rst, run with `make crossings` outside CI.
+The crossings of the ranges (ss and ff at 0 and 70 C at 300 and 400 mV, sf and fs, and ss with bcs capacitors) are in doc/crossings.rst, from one `make crossings` run at commit c6cd2b6 outside CI. Every figure there is within its row's limits. The closest are the pump's 1.895 nA at ss, 0 C and 300 mV with bcs capacitors (at least 1.5), the rising threshold of 0.828 V at ff and 70 C (at most 0.9) and the hysteresis of 130.6 mV at ss, 0 C with bcs capacitors (at most 150). The core's leakage with STOP high, a row held at tt only, reaches 185.5 nA at ff, 70 C and 400 mV.
 
 ## Signal interface
 
@@ -115,7 +115,7 @@ signoff/coldstart.toml holds every locked row of the specification and the proje
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone took 1646 s (27.4 minutes) of wall time on eight cores and about 184 CPU-minutes, within the 30-minute limit but above the 20 minutes aimed at. The 60 mismatch runs of the phase bench (84 CPU-minutes) and the 90 of the detect bench (52) take most of it. In that run the top bench took 115 s at tt (124 s at 400 mV), 195 s at ss_cold (275 s at 400 mV) and 121 s at ff_hot, each one ngspice thread with eight runs sharing the cores.
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone at commit c6cd2b6 took 1628 s (27.1 minutes) of wall time on eight cores, and the run before it at 52d31b6 about 184 CPU-minutes, within the 30-minute limit but above the 20 minutes aimed at. The 60 mismatch runs of the phase bench (84 CPU-minutes) and the 90 of the detect bench (52) take most of it. In the run at c6cd2b6 the top bench took 94 s at tt (115 s at 400 mV), 249 s at ss_cold (277 s at 400 mV) and 126 s at ff_hot, each one ngspice thread with eight runs sharing the cores.
 
 ## Open items
 
