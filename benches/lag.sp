@@ -41,13 +41,9 @@ xstore vout 0 cap_cmim w=115.4u l=115.4u
 vsense vout supply 0
 xdut supply ready 0 cs_detect
 
-* ready load: the stop gates of cs_core (xring.xstop, xphase.xn1s, xn2s, xp1s, xp2s) with the
-* core unpowered; the whole core here doubled the run time for the same thresholds
-xls1 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xls2 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xls3 0 ready 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xls4 0 ready 0 0 sg13_lv_pmos w=0.8u l=0.5u
-xls5 0 ready 0 0 sg13_lv_pmos w=0.8u l=0.5u
+* ready load: the core's stop gates alone, since the whole unpowered core doubled the run time
+* for the same thresholds
+.include $ROOT/benches/stop_load.inc
 xroute ready 0 cparasitic c=10f
 
 .save v(vout) v(ready) i(vsense)
