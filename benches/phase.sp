@@ -32,14 +32,14 @@ while (rises lt 4) & (probe lt 20m)
   let probe = probe * 2
 end
 
-* pump settling, then 20 periods in the second half of the record
+* pump settling, then 10 periods in the second half of the record
 let period = span / 4
 if rises ge 4
   meas tran rise2 when v(xdut.ph1)=half rise=2
   meas tran rise3 when v(xdut.ph1)=half rise=3
   let period = rise3 - rise2
 end
-let finish = 40 * period
+let finish = 20 * period
 if finish lt span
   let finish = span
 end
