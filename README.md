@@ -115,7 +115,7 @@ signoff/coldstart.toml holds every locked row of the specification and the proje
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone at commit c6cd2b6 took 1628 s (27.1 minutes) of wall time on eight cores, and the run before it at 52d31b6 about 184 CPU-minutes. A later run at 919b19e, which changed only how the detect and lag benches include READY's load and gave the same figures, took 1821 s (30.4 minutes), so the 30-minute limit is not held with margin and the 20 minutes aimed at are not met. The 60 mismatch runs of the phase bench (84 CPU-minutes) and the 90 of the detect bench (52) take most of it. In the run at c6cd2b6 the top bench took 94 s at tt (115 s at 400 mV), 249 s at ss_cold (277 s at 400 mV) and 126 s at ff_hot, each one ngspice thread with eight runs sharing the cores.
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone at commit c6cd2b6 took 1628 s (27.1 minutes) of wall time on eight cores, and the run before it at 52d31b6 about 184 CPU-minutes. A later run at 919b19e, which changed only how the detect and lag benches include READY's load and gave the same figures, took 1821 s (30.4 minutes), and one at 955c82d, with the phase gap measured over 10 settled periods in place of 20, took 1814 s (30.2 minutes). The 30-minute limit is therefore not held with margin, and the 20 minutes aimed at are not met. The 60 mismatch runs of the phase bench (84 CPU-minutes) and the 90 of the detect bench (52) take most of it. In the run at c6cd2b6 the top bench took 94 s at tt (115 s at 400 mV), 249 s at ss_cold (277 s at 400 mV) and 126 s at ff_hot, each one ngspice thread with eight runs sharing the cores.
 
 ## Open items
 
