@@ -17,8 +17,10 @@ xdut vout ready 0 cs_detect
 .include $ROOT/benches/stop_load.inc
 xroute ready 0 cparasitic c=10f
 
-* a 0.5 us step limit: 1 us stopped some mismatch samples at the falling edge at ff_hot
-.tran 10u 12.5m 0 0.5u
+* a 2 us step limit and a truncation-error tolerance of 1 (ngspice's default is 7): with the
+* default, steps of 1 or 2 us stopped mismatch samples at the falling edge at ff_hot and tt
+.option trtol=1
+.tran 10u 12.5m 0 2u
 .save v(vout) v(ready)
 
 .control

@@ -17,10 +17,10 @@ rhold hold vout 1k
 .control
 save v(vin) v(xdut.ph1) v(xdut.ph2)
 
-* short runs, doubled until phase 1 has risen four times
-let probe = 100u
+* short runs, doubled until phase 1 has risen three times, which gives one period
+let probe = 50u
 let rises = 0
-while (rises lt 4) & (probe lt 20m)
+while (rises lt 3) & (probe lt 20m)
   let step = probe / 1000
   tran $&step $&probe
   let half = vecmax(v(vin)) / 2
@@ -34,15 +34,12 @@ end
 
 * pump settling, then 10 periods in the second half of the record
 let period = span / 4
-if rises ge 4
+if rises ge 3
   meas tran rise2 when v(xdut.ph1)=half rise=2
   meas tran rise3 when v(xdut.ph1)=half rise=3
   let period = rise3 - rise2
 end
 let finish = 20 * period
-if finish lt span
-  let finish = span
-end
 * a step limit of a hundredth of a period, because longer steps end in "timestep too small" at ss_cold
 let resolution = finish / 2000
 let longest = period / 100

@@ -208,3 +208,15 @@ Cause
 
 Fix
    The startup bench caps the step at 0.25 us. On the first drawn core its run at ss_cold and 400 mV took 189 s against 167 s with 0.4 us.
+
+Detect bench stopped with a 2 us step limit
+-------------------------------------------
+
+Symptom
+   With the step limit of the detect bench raised from 0.5 to 2 us, to shorten its 93 runs in CI, mismatch sample 2 at ff_hot and sample 14 at tt stopped with "timestep too small" at READY's falling edge (9.32 and 10.50 ms), naming VOUT; 4 of 30 samples at ff_hot and 1 of 30 at tt gave no value (``signoff sim`` of the detect bench on the schematic, 30 samples at each corner). With 1 us the nominal run completed, but an earlier trial had lost mismatch samples at ff_hot with 1 us as well.
+
+Cause
+   Not traced beyond the timestep control: in copies of the two stopped runs, the truncation-error tolerance trtol at 1 in place of ngspice's default 7, with the same 2 us limit, let both finish (0.825342 V rise and 69.95 mV hysteresis at ff_hot sample 2, against 0.825367 V and 69.88 mV with 0.5 us), while maxord=2 and gmin=1e-14 did not.
+
+Fix
+   The detect bench sets trtol to 1 with a 2 us limit. All 93 runs finished, and the nominal figures moved by at most 0.1 mV from those with 0.5 us (rise 0.828053, 0.676348 and 0.723549 V, hysteresis 67.68, 122.59 and 78.51 mV at ff_hot, ss_cold and tt); the mismatch figures are 0.8602, 0.6548 and 0.7005 V. A run takes about 11 s against 34 s.
