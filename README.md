@@ -14,7 +14,7 @@ A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold fr
 
 ## Results
 
-Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff run` on signoff/coldstart.toml, signoff/coldstart_skew.toml and signoff/cs_core.toml) at commit c6cd2b6. The core (ring, phase generator and drivers) is simulated as extracted from its layout with its wiring capacitance, and the pump and the detector as schematics, because they are not drawn. The detect and lag benches hold no core. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
+Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff run` on signoff/coldstart.toml, signoff/coldstart_skew.toml and signoff/cs_core.toml) at commit 2c57fe2. The core (ring, phase generator and drivers) is simulated as extracted from its layout with its wiring capacitance, and the pump and the detector as schematics, because they are not drawn. The detect and lag benches hold no core. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -31,13 +31,13 @@ Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff
 | highest READY before its rise, 400 mV (mV) | startup | at most 30 | 12.4 | 10.8 | 8.73 |
 | peak VOUT from 0 V at 400 mV (V) | startup | at most 1.2 | 0.791 | 0.747 | 0.910 |
 | net pump current at 0.9 V, 300 mV (nA) | pump | at least 1.5 | 19.1 | 2.37 | 26.1 |
-| non-overlap gap (%) | phase | at least 2 | 7.49 | 9.16 | 4.63 |
-| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 6.05 | 6.39 | 4.30 |
+| non-overlap gap (%) | phase | at least 2 | 7.49 | 9.16 | 4.62 |
+| non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 6.05 | 6.38 | 4.30 |
 | ring frequency ratio, STOP at 30 mV | ring | at least 0.9 | 1.0011 | 0.9999 | 1.0012 |
 | READY rising threshold (V) | detect | 0.6 to 0.9 | 0.724 | 0.676 | 0.828 |
 | rising threshold, mean -/+ 3 sigma of 30 samples (V) | detect | 0.6 to 0.9 | 0.700 to 0.748 | 0.655 to 0.701 | 0.799 to 0.860 |
-| hysteresis (mV) | detect | 40 to 150 | 78.5 | 122.6 | 67.6 |
-| ramp slope error near the thresholds (%) | detect | at most 10 | 0.20 | 0.01 | 4.49 |
+| hysteresis (mV) | detect | 40 to 150 | 78.5 | 122.6 | 67.7 |
+| ramp slope error near the thresholds (%) | detect | at most 10 | 0.20 | 0.01 | 4.60 |
 | lag at 100 V/s, rising and falling (mV) | lag | at most 20 | 10.5, 7.5 | 16.1, 16.9 | 2.7, 2.3 |
 | core leakage, STOP high (nA) | leak | at most 10 at tt | 4.58 | | |
 | start-up time from 0 V, model (ms) | model | at most 30 | not built | not built | not built |
@@ -115,7 +115,7 @@ signoff/coldstart.toml holds every locked row of the specification and the proje
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone at commit c6cd2b6 took 1628 s (27.1 minutes) of wall time on eight cores, and the run before it at 52d31b6 about 184 CPU-minutes. A later run at 919b19e, which changed only how the detect and lag benches include READY's load and gave the same figures, took 1821 s (30.4 minutes), and one at 955c82d, with the phase gap measured over 10 settled periods in place of 20, took 1814 s (30.2 minutes). The 30-minute limit is therefore not held with margin, and the 20 minutes aimed at are not met. The 60 mismatch runs of the phase bench (84 CPU-minutes) and the 90 of the detect bench (52) take most of it. In the run at c6cd2b6 the top bench took 94 s at tt (115 s at 400 mV), 249 s at ss_cold (277 s at 400 mV) and 126 s at ff_hot, each one ngspice thread with eight runs sharing the cores.
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone at commit 2c57fe2 took 1048 s (17.5 minutes) of wall time on eight cores, within the limit of 30 minutes and the aim of 20; the coldstart configuration's benches took 109 CPU-minutes (read from the run folders' file times) in 15.0 minutes, and coldstart-skew and cs_core about 3 minutes more. The runs before it took 1628 to 1821 s: the phase bench ran 100 us at ff_hot where 20 periods are 42 us, and the detect bench stepped at 0.5 us. The phase bench's 63 runs now take 45 CPU-minutes and the detect bench's 93 take 17. In the run at 2c57fe2 the top bench took 133 s at tt (115 s at 400 mV), 225 s at ss_cold (260 s at 400 mV) and 127 s at ff_hot, each one ngspice thread with eight runs sharing the cores.
 
 ## Open items
 
