@@ -57,7 +57,7 @@ The lag bench also gives the detector's supply current at mid-hysteresis and its
 | ss_cold | 0.067 | 0.077 | 75.5 | 2.11 |
 | ff_hot | 28.6 | 32.4 | 8.4 | 10.82 |
 
-The crossings of the ranges (ss and ff at 0 and 70 C at 300 and 400 mV, sf and fs, and ss with bcs capacitors) are in doc/crossings.rst, from one `make crossings` run at commit c6cd2b6 outside CI. Every figure there is within its row's limits. The closest are the pump's 1.895 nA at ss, 0 C and 300 mV with bcs capacitors (at least 1.5), the rising threshold of 0.828 V at ff and 70 C (at most 0.9) and the hysteresis of 130.6 mV at ss, 0 C with bcs capacitors (at most 150). The core's leakage with STOP high, a row held at tt only, reaches 185.5 nA at ff, 70 C and 400 mV.
+The crossings of the ranges (ss and ff at 0 and 70 C at 300 and 400 mV, sf and fs, and ss with bcs capacitors) are in doc/crossings.rst, from one `make crossings` run at commit 0ff5818 outside CI. Every figure there is within its row's limits. The closest are the pump's 1.895 nA at ss, 0 C and 300 mV with bcs capacitors (at least 1.5), the rising threshold of 0.828 V at ff and 70 C (at most 0.9) and the hysteresis of 130.6 mV at ss, 0 C with bcs capacitors (at most 150). The core's leakage with STOP high, a row held at tt only, reaches 185.5 nA at ff, 70 C and 400 mV.
 
 ## Signal interface
 
