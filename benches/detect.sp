@@ -18,7 +18,7 @@ xdut vout ready 0 cs_detect
 xroute ready 0 cparasitic c=10f
 
 * a 2 us step limit and a truncation-error tolerance of 1 (ngspice's default is 7): with the
-* default, steps of 1 or 2 us stopped mismatch samples at the falling edge at ff_hot and tt
+* default, 2 us stopped mismatch samples at the falling edge at ff_hot and tt, and 1 us some at ff_hot
 .option trtol=1
 .tran 10u 12.5m 0 2u
 .save v(vout) v(ready)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan, and again after the first cut and after the detector trials. Each finding has its failing case, its severity, the fix that went into the circuit or the benches, and the run that covers it with its result. A second reading of the plan added R2-1 and R2-2. Results come from the clean-clone ``signoff run`` at commit 66719ba, on the schematic before the core was drawn, except where a row names another run. DR-2, DR-3, DR-8, DR-10 and DR-26 give the clean-clone run at commit c6cd2b6, in which the core is simulated as extracted from its layout and the pump and detector as schematics. The README's results table holds every row of that later run.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan, and again after the first cut and after the detector trials. Each finding has its failing case, its severity, the fix that went into the circuit or the benches, and the run that covers it with its result. A second reading of the plan added R2-1 and R2-2. Results come from the clean-clone ``signoff run`` at commit 66719ba, on the schematic before the core was drawn, except where a row names another run. DR-2, DR-3, DR-8, DR-10 and DR-26 give the clean-clone run at commit c6cd2b6, in which the core is simulated as extracted from its layout and the pump and detector as schematics. The README's results table holds every row of the clean-clone run at commit 2c57fe2, whose benches differ from those of c6cd2b6 only in the step control of the phase and detect benches.
 
 .. list-table::
    :header-rows: 1
