@@ -4,9 +4,9 @@ CONFIGS := $(filter-out signoff/crossings.toml,$(wildcard signoff/*.toml))
 CONFIG ?= signoff/coldstart.toml
 BENCH ?= top
 CORNER ?= tt
-APT_PACKAGES := make patch rsync git
+APT_PACKAGES := make patch rsync git iverilog
 
-.PHONY: setup main test pytest signoff bench layout crossings savelist clean
+.PHONY: setup main test pytest signoff bench layout crossings sweep savelist clean
 
 setup:
 	@if command -v apt-get >/dev/null 2>&1; then \
@@ -39,6 +39,11 @@ layout:
 # block benches at the crossings of the operating ranges, into doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m measure.crossings
+
+# start-up time of the model against input and load at three corners, into doc/startup_sweep.csv and .png
+# (not part of CI)
+sweep: setup layout
+	$(PYTHON) -m measure.sweep
 
 savelist:
 	$(PYTHON) -m measure.savelist cells > benches/stress_nodes.inc
