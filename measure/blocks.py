@@ -28,7 +28,8 @@ SLOPES = [2e-5, 5e-5, 1.2e-4, 3e-4, 7.5e-4, 1.9e-3, 4.7e-3, 1.2e-2, 3e-2]
 # the fit takes the lowest four slopes and every slope up to twice the loop's slope at the threshold
 FIT_LEAST = 4
 FIT_MARGIN = 2.0
-FIT_TOLERANCE = 3e-3
+# at 4.7 V/ms, the fastest slope fitted at 400 mV at tt, 5 mV of trip level is 1 us of a 40 us delay
+FIT_TOLERANCE = 5e-3
 # knee search range, V/us
 KNEE_RANGE = (1e-5, 1.0)
 # capacitances read between these levels, where READY is low at every corner
@@ -237,8 +238,11 @@ def fit_delay(slopes, trips):
     table = ", ".join(f"{trip:.4f} V at {slope * 1e3:.3g} V/ms" for slope, trip in zip(slopes, trips))
     if tau0 <= 0:
         raise MeasureError(f"the delay fit gives tau0 = {tau0:.4g} us ({table})")
-    if min(abs(result.x - bounds[0]), abs(result.x - bounds[1])) < 0.01:
-        raise MeasureError(f"the delay fit puts the knee at the end of its range, {knee:.4g} V/us ({table})")
+    # A knee at the top of its range is a delay that does not fall over the fitted slopes, as where a
+    # weak pump leaves only the slowest ramps in the fit. At the bottom it would be a delay without a
+    # DC part, which the detector's tail rules out.
+    if abs(result.x - bounds[0]) < 0.01:
+        raise MeasureError(f"the delay fit puts the knee at the bottom of its range, {knee:.4g} V/us ({table})")
     worst = float(np.max(np.abs(residual)))
     if worst > FIT_TOLERANCE:
         raise MeasureError(f"the delay fit misses a trip level by {worst * 1e3:.2f} mV ({table})")

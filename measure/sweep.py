@@ -23,22 +23,26 @@ def commit():
 
 
 def block_runs(corners):
-    """The model bench at every input, so that each run folder holds the parameters of its corner."""
+    """The model bench at every input, so that each run folder holds the parameters of its corner.
+
+    A failed block run is recorded as a point without a time, with the bench's complaint.
+    """
     inputs = ",".join(str(value) for value in INPUTS)
     for corner in corners:
         # one corner a call, since each call empties the bench's build folder
-        result = subprocess.run(["signoff", "sim", "signoff/coldstart.toml", "model", "--corner", corner,
-                                 "--at", f"vdd={inputs}"])
-        if result.returncode != 0:
-            raise MeasureError(f"signoff sim of the model bench at {corner} exited {result.returncode}")
+        subprocess.run(["signoff", "sim", "signoff/coldstart.toml", "model", "--corner", corner,
+                        "--at", f"vdd={inputs}"])
         yield corner, {vin: parameters(corner, vin) for vin in INPUTS}
 
 
 def parameters(corner, vin):
-    path = RUNS / f"{corner}_vdd_{vin:g}" / "params.json"
-    if not path.is_file():
-        raise MeasureError(f"{path}: no parameters, so the model bench did not finish there")
-    return json.loads(path.read_text())
+    folder = RUNS / f"{corner}_vdd_{vin:g}"
+    path = folder / "params.json"
+    if path.is_file():
+        return json.loads(path.read_text())
+    log = folder / "command.log"
+    lines = [line for line in log.read_text().splitlines() if line.startswith("model:")] if log.is_file() else []
+    return lines[-1] if lines else "the model bench left neither parameters nor a complaint"
 
 
 def plot(rows, path, name):
@@ -68,9 +72,13 @@ def plot(rows, path, name):
 def main(corners=CORNERS):
     name = commit()
     rows = []
+    failed = []
     for corner, runs in block_runs(corners):
         for vin, params in runs.items():
             folder = RUNS / f"{corner}_vdd_{vin:g}"
+            if isinstance(params, str):
+                failed.append(f"{corner}, {round(vin * 1000)} mV: {params}")
+                continue
             for load in LOADS:
                 result = run_model(params, folder, load_na=load, preset_v=0.0, limit_ms=LIMIT_MS)
                 rows.append({"corner": corner, "vin_mv": round(vin * 1000), "load_na": load,
@@ -83,11 +91,19 @@ def main(corners=CORNERS):
         writer.writerows(rows)
     plot(rows, "doc/startup_sweep.png", name)
 
+    with open("doc/startup_sweep.csv", "a") as handle:
+        for line in failed:
+            handle.write(f"# no block parameters at {line}\n")
+    for line in failed:
+        print(f"no block parameters at {line}")
+
     never = [row for row in rows if row["startup_ms"] >= LIMIT_MS]
     for row in never:
         print(f"READY never rose: {row['corner']}, {row['vin_mv']} mV, {row['load_na']:g} nA")
     worst = max(rows, key=lambda row: row["startup_ms"])
     print(f"worst point: {worst['startup_ms']:g} ms at {worst['corner']}, {worst['vin_mv']} mV, {worst['load_na']:g} nA")
+    if failed:
+        raise MeasureError(f"{len(failed)} inputs without block parameters, recorded in doc/startup_sweep.csv")
 
 
 if __name__ == "__main__":

@@ -55,10 +55,18 @@ def test_fit_rejects_a_level_it_misses():
         blocks.fit_delay(slopes, trips)
 
 
-def test_fit_rejects_a_delay_without_knee():
+def test_fit_takes_a_constant_delay():
+    slopes = np.array(blocks.SLOPES[:5])
+    rise_v, tau0, knee, _ = blocks.fit_delay(slopes, 0.72 + slopes * 40.0)
+    assert rise_v == pytest.approx(0.72, abs=1e-4)
+    assert tau0 == pytest.approx(40.0, rel=0.01)
+    assert knee > 100 * slopes.max()
+
+
+def test_fit_rejects_a_delay_without_dc_part():
     slopes = np.array(blocks.SLOPES[:5])
     with pytest.raises(MeasureError, match="knee"):
-        blocks.fit_delay(slopes, 0.72 + slopes * 40.0)
+        blocks.fit_delay(slopes, blocks.trip_level(slopes, 0.72, 1e5, 1e-7))
 
 
 def test_fit_needs_four_slopes():
