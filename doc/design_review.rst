@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At ff_hot the pump needs only 5 to 8 ring periods from the 0.5 V preset to READY, and the transistor run holds the input edge, the detector delay and the charging of the pump's inner nodes, which a fixed Thevenin model lacks.
      - blocks a binding row
      - The agree bench is to hold VOUT at 0.5 V for 50 ring periods and count both times from the release, and the model is to step once per half ring period with delays taken from block runs.
-     - Not built. The model and the agree bench come later, and model_agreement stays in the pending list.
+     - agree (run at 5a7dfeb, model against the extracted core with schematic pump and detector): 2.86 % at tt, 3.36 % at ss_cold, 8.46 % at ff_hot (limit 15). From 0.5 V the transistors take 0.253, 1.693 and 0.0528 ms; at ff_hot that is about 25 ring periods, not 5 to 8. Holding 30 or 80 periods instead of 50 moved the transistor time by at most 0.6 %, and moving the release by a quarter ring period at ff_hot by 1.6 % (scratch copies).
    * - DR-2
      - From 0 V at ss_cold a READY that follows VOUT upward slows a ring whose pull-up carries a STOP device, and VOUT stalls below 0.5 V.
      - blocks a binding row
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Exchanging PH1 and PH2 on one pump stage only relabels its branches, so that planted fault changes nothing.
      - blocks the faults check
      - The pump fault is to be transfer capacitors at a tenth of their side, with the model printing 1000 ms where READY never rises.
-     - Not built. It comes with the model and stays in the pending list.
+     - Planted as tests/faults/pump_capacitor_side.patch, two [[fault]] entries. In a scratch copy with the patch at ff_hot the model printed 1000 ms at 300 and 250 mV. The first run at 5a7dfeb did not catch it on the model, because the block runs' delay fit failed under the weak pump (design failures, "Delay fit failed under the planted pump fault"); the clean-clone run gives the final result.
    * - DR-8
      - A fourth-stage node reaches 1.36 V at ff_hot and 400 mV, above the 1.32 V device limit in the substrate.
      - margin
@@ -135,8 +135,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-23
      - A detector delay taken at the 400 mV slope misses the agreement row at 300 mV.
      - likely miss
-     - For the model bench.
-     - Not built.
+     - The model bench fits the trip level on rising ramps at up to nine slopes from 0.02 to 30 V/ms to rise_v + s tau0 / (1 + s / s_knee), and the model's storage capacitance adds the detector's, measured from ramps near the loop's slope.
+     - agree, run at 5a7dfeb: 2.86, 3.36 and 8.46 % at tt, ss_cold and ff_hot. The model's delay is 42.1, 157.7 and 13.3 us against 44.1, 399.8 and 14.7 us in the transistor loop; at ss_cold the loop's longer delay and the model's slower pumping partly cancel.
    * - DR-24
      - About half of the hysteresis was lag at 100 V/s.
      - likely miss

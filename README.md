@@ -48,12 +48,15 @@ Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff
 | ramp slope error near the thresholds (%) | detect | at most 10 | 0.20 | 0.01 | 4.60 |
 | lag at 100 V/s, rising and falling (mV) | lag | at most 20 | 10.5, 7.5 | 16.1, 16.9 | 2.7, 2.3 |
 | core leakage, STOP high (nA) | leak | at most 10 at tt | 4.58 | | |
-| start-up time from 0 V, model (ms) | model | at most 30 | not built | not built | not built |
-| model against transistors (%) | agree | at most 15 | not built | not built | not built |
+| start-up time from 0 V, model (ms) | model | at most 30 | 0.674 | 5.33 | 0.266 |
+| start-up time from 0 V at 250 mV, model (ms) | model | stretch, at most 30 | 2.38 | 178.8 (missed) | 1.48 |
+| model against transistors from a 0.5 V preset (%) | agree | at most 15 | 2.86 | 3.36 | 8.46 (400 mV) |
 
 At the skewed corners (coldstart-skew, 300 mV at 0 C and 400 mV at 70 C) the rising threshold is 0.667 (sf_cold), 0.801 (sf_hot), 0.672 (fs_cold) and 0.826 V (fs_hot), the hysteresis 92, 69, 91 and 72 mV, and the hysteresis after the low turn 154.3 (above its 150 mV limit, pending), 76.4, 112.1 and 72.0 mV.
 
 The drawn core (signoff/cs_core.toml, SIGNOFF PASS in the same run) is 84.41 by 20.85 um, 1760 um2, clean in DRC and LVS with the planted layout fault (the stop switch's gate contact left out) caught by LVS. Its ring runs at 95.0 kHz at tt, 14.2 kHz at ss_cold and 478.6 kHz at ff_hot, against 129.0, 23.1 and 565 kHz for the schematic without wire loads (phase bench, `signoff sim --schematic`), because each ring node carries 8 to 12 fF of wiring. doc/cs_core_layout.png shows it.
+
+doc/datasheet.rst is the reference manual of the IP, with its key parameters and their conditions, the start-up sweep of the model and the changes from the original design.
 
 The plot doc/top_tt.png, written by `make main` through measure/plot.py, shows VOUT and READY at tt over two hysteresis cycles.
 
@@ -102,6 +105,7 @@ On a fresh machine two commands do all the set-up, each installing the Debian an
 | `make bench BENCH=pump CORNER=ss_cold` | one bench at one corner |
 | `make layout` | draws cs_core into build/layout/cs_core.gds and writes doc/cs_core_layout.png |
 | `make crossings` | the block benches at the crossings of the ranges, into doc/crossings.rst (not part of CI; `JOBS=N` runs N at a time) |
+| `make sweep` | the model bench at tt, ss_cold and ff_hot for 250 to 400 mV, then the model for loads of 0.5 to 5 nA, into doc/startup_sweep.csv and doc/startup_sweep.png (not part of CI) |
 | `make savelist` | rewrites benches/stress_nodes.inc, the nodes that the top bench saves for the device-voltage check |
 
 The benches are plain ngspice decks in benches/. Figures that ngspice's meas cannot make (the smaller of two gaps over many periods, counts of READY cycles and edges, the peak and fall level of each cycle, averages over whole periods, device voltages) come from the Python package measure/, run as each bench's post step and covered by its pytest tests. Every deck that holds the detector sets rshunt to 1e15, because the closed loop and the detector's regenerative edges stop with "timestep too small" without it, and a lower shunt would move the detector's picoampere reference branch.
@@ -116,10 +120,16 @@ The benches are plain ngspice decks in benches/. Figures that ngspice's meas can
 | detect | cs_detect, VOUT ramped through 100 kOhm at 100 V/s up to 1.0 V and down, then a dip to 0.3 V, up again and a turn 30 mV above the first rising threshold, READY loaded by the core's stop gates | rise_v, fall_v, hyst_mv, slope_error_pct, ready_low_mv, hyst_low_mv, rise_again_mv, ready_edges |
 | lag | cs_detect, the detect ramp, then 10 V/s segments of 80 mV around each threshold, holds at mid-hysteresis and at 0.9 V, a droop of the 20 pF node on the 0.5 nA load alone with READY high, and a ramp at the closed-loop slope at 400 mV | lag_rise_mv, lag_fall_mv, lag_fall_low_mv, supply_high_na, supply_low_na, supply_09_na, droop_v_per_s, droop_supply_na, delay_us |
 | leak | cs_chain with STOP high | core_leak_na |
+| model | command: block runs of cs_chain on a staircase of held VOUT levels and of cs_detect on ramps of nine slopes, then the real-number model from 0 V | startup_ms with every block parameter |
+| agree | command: the model's block runs and the model from a 0.5 V preset, and coldstart with VOUT held at 0.5 V for 50 ring periods and released | error_pct, t_model_ms, t_transistor_ms, both delays and slopes |
 
 The closed-loop slopes in the lag bench (5.76 mV/us at 27 C, 2.11 at 0 C and 10.82 at 70 C) are the pump's net current, without the detector, into VOUT held at 0.75 V at 400 mV input over 20 pF, measured on the extracted core with a scratch copy of the pump bench (115.2, 42.1 and 216.4 nA at tt, ss_cold and ff_hot). They must be measured again when the ring or the pump changes. Neither has changed since, and the detector has not changed either, so the slopes stand. As a check, the closed loop's own slope over the 50 us before VOUT reaches its level at READY's rise less 20 mV, in the top raws at 400 mV of the run at e81d93e, is 5.4 to 5.6 mV/us at tt, 1.7 at ss_cold and 3.7 at ff_hot, at or below the deck's figures, so the deck's ramps are the faster case.
 
-signoff/coldstart.toml holds every locked row of the specification and the project's own rows at tt, ss_cold and ff_hot, with the planted detector fault (one divider diode drawn as an NMOS). signoff/coldstart_skew.toml holds the detector rows at the skewed corners sf and fs at 0 C and 70 C.
+signoff/coldstart.toml holds every locked row of the specification and the project's own rows at tt, ss_cold and ff_hot, with the planted detector fault (one divider diode drawn as an NMOS) and the planted pump fault (the eight transfer capacitors drawn at a tenth of their side, 10 fF for 1 pF), which must fail startup_time on the model and pump_current on the transistors. signoff/coldstart_skew.toml holds the detector rows at the skewed corners sf and fs at 0 C and 70 C.
+
+## Model
+
+model/coldstart.sv is a real-number SystemVerilog model of the start-up, run in Icarus Verilog by measure/model.py. It steps once per half ring period. While the ring runs, each step adds the pump's charge at the present VOUT, interpolated between its currents at held output levels, and the load's and the detector's currents take their charge over the storage capacitance plus the detector's. READY rises at the crossing of the rising threshold plus the detector's delay at the model's own slope, tau0 / (1 + s / s_knee), the ring stops after the measured stopping delay, and READY falls at the falling threshold. When READY never rises within 1000 ms the model prints 1000 ms. Its parameters come from block runs at the same corner and input in the same bench (measure/blocks.py, benches/model_pump.sp and benches/model_detect.sp), through the header and netlist that signoff gives a command bench, so the core is the extracted one. No run reads another's parameters. doc/datasheet.rst lists them at each corner with the start-up sweep.
 
 ## Continuous integration
 
@@ -127,6 +137,6 @@ signoff/coldstart.toml holds every locked row of the specification and the proje
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet: the real-number model with its start-up and agreement benches, the datasheet and the planted pump fault.
+signoff/pending lists every row that is not met yet, with its best figure. The stretch row for start-up at 250 mV misses at ss_cold with 178.8 ms on the model, because the pump's net current at 0.75 V there (0.63 nA) barely exceeds the 0.5 nA load; a stretch row gates nothing, so it stands in the list under the project's own key.
 
 The detector's history is the open design item. Its single boost node serves both edges, so at ss_cold READY does not fall above 0.45 V when the detect ramp turns 30 mV above the rising threshold, and its rising boost is not re-armed after a hold, so at 400 mV the closed loop's rise level climbs from cycle to cycle. The rows hyst_low, hyst_low_mismatch, rise_again, drift and hyst_low_skew that judge this are printed and stand in the pending list with their figures. Five attempts at a detector with each edge armed on its own are recorded in the design failures. Two of them removed the history at the nominal corners, but the self-biased reference of one did not restart below the rising threshold after a dip and made the ff_hot edge stop ngspice, and the offset that the other needs did not hold under mismatch at ss_cold, so the landed detector is unchanged. Its bias is still zero-Vgs leakage, above the aim of 10 nA at ff_hot. The design review findings with their runs and the design failures met so far are kept under doc/.
