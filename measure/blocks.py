@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from .spice import ROOT, run, write_deck
-from .waveform import MeasureError, average, crossings, emit, load_raw, run_folder, whole_period_average
+from .waveform import MeasureError, average, crossings, load_raw, whole_period_average
 
 PUMP_DECK = ROOT / "benches" / "model_pump.sp"
 DETECT_DECK = ROOT / "benches" / "model_detect.sp"
@@ -396,19 +396,3 @@ def measure(folder):
     if missing:
         raise MeasureError(f"no value for {', '.join(missing)}")
     return {name: params[name] for name in NAMES}
-
-
-def main():
-    for name, value in measure(run_folder()).items():
-        if isinstance(value, list):
-            for index, item in enumerate(value):
-                emit(f"{name}_{index}", item)
-        else:
-            emit(name, value)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"blocks: {error}")

@@ -3,6 +3,7 @@ import pytest
 
 from measure import agree
 from measure.waveform import MeasureError
+from test_measure import write_raw
 
 PERIOD = 10e-6
 PARAMS = {"period_us": PERIOD * 1e6, "rise_v": 0.72}
@@ -30,13 +31,6 @@ def record(ready_start=CROSS + DELAY - 0.5e-6, ready_fall=None, stop=None, ring_
     ready = vout * share
     return {"time": time, "v(vin)": vin, "v(vout)": vout, "v(ready)": ready, "v(rel)": ready - 0.5 * vout,
             "v(hold)": hold, "v(xdut.xchain.ph1)": phase}
-
-
-def write_raw(path, names, table):
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
 
 
 # release

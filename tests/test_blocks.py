@@ -292,9 +292,9 @@ def test_run_raises_on_a_failed_simulation(tmp_path, monkeypatch, output, code):
             spice.run(deck)
 
 
-def test_main_exits_non_zero_without_a_run_folder():
+def test_model_bench_exits_non_zero_without_a_run_folder():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, "-m", "measure.blocks"], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, "-m", "measure.model"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
