@@ -61,7 +61,7 @@ Overvoltage
 Key parameters
 --------------
 
-Figures are from ``signoff run signoff/coldstart.toml`` at commit 5a7dfeb (spec/values.csv of that run). "Transistors" means the core (ring, phase generator and drivers) extracted from its layout with its wiring capacitance and the pump and detector as schematics, since they are not drawn. "Model" means the real-number model with parameters from block runs at the same corner. The corners are tt (tt, 27 C, typical passives), ss_cold (ss, 0 C, wcs passives) and ff_hot (ff, 70 C, bcs passives). The load is 20 pF of cap_cmim and 0.5 nA. Min and max are the extremes over the three corners, typ is tt.
+Figures are from ``signoff run signoff/coldstart.toml`` at commit 5a7dfeb (spec/values.csv of that run), and the clean-clone CI run at 3b2ca82 gave the same values.csv. "Transistors" means the core (ring, phase generator and drivers) extracted from its layout with its wiring capacitance and the pump and detector as schematics, since they are not drawn. "Model" means the real-number model with parameters from block runs at the same corner. The corners are tt (tt, 27 C, typical passives), ss_cold (ss, 0 C, wcs passives) and ff_hot (ff, 70 C, bcs passives). The load is 20 pF of cap_cmim and 0.5 nA. Min and max are the extremes over the three corners, typ is tt.
 
 .. list-table::
    :header-rows: 1

@@ -14,7 +14,7 @@ A five-stage asymmetric stacked-inverter ring oscillator runs in subthreshold fr
 
 ## Results
 
-Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff run` on signoff/coldstart.toml, signoff/coldstart_skew.toml and signoff/cs_core.toml) at commit e81d93e, which ended SIGNOFF OPEN for coldstart and coldstart-skew and SIGNOFF PASS for cs_core. The core (ring, phase generator and drivers) is simulated as extracted from its layout with its wiring capacitance, and the pump and the detector as schematics, because they are not drawn. The detect and lag benches hold no core. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
+Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff run` on signoff/coldstart.toml, signoff/coldstart_skew.toml and signoff/cs_core.toml) at commit 3b2ca82, which ended SIGNOFF OPEN for coldstart and coldstart-skew and SIGNOFF PASS for cs_core. The core (ring, phase generator and drivers) is simulated as extracted from its layout with its wiring capacitance, and the pump and the detector as schematics, because they are not drawn. The detect and lag benches hold no core. Input is 300 mV unless a row says 400 mV, and ff_hot runs at 400 mV except where a row fixes 300 mV.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -133,7 +133,7 @@ model/coldstart.sv is a real-number SystemVerilog model of the start-up, run in 
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone at commit e81d93e took 634 s (10.6 minutes) of wall time on eight cores, within the limit of 30 minutes and the aim of 20. The coldstart configuration's benches took 71 CPU-minutes (read from the run folders' file times): phase 21, detect 18, top 13, startup 9, pump 3, lag 4.5, ring 2 and leak 0.4. The detect bench now makes two transient runs, one up to READY's first rise and one with the low turn, which about doubles its time against the run at 2c57fe2 (1048 s of wall time, 109 CPU-minutes on a machine that was busier). A second clean-clone run at 6d8cea4, after changes to documents and the pending list only, passed in 545 s, with the same drift, hysteresis, lag, hold-power, pump-current and detect post-step figures (the rows compared).
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. A whole run on a clean clone at commit 3b2ca82 took 968 s (16.1 minutes) of wall time on eight cores, within the limit of 30 minutes but not the aim of 20, while a design trial ran two ngspice runs beside it. Its values.csv equals that of `signoff run` at 5a7dfeb in the work tree. The configurations' benches took about 92 CPU-minutes (read from the run folders' file times): phase 22, detect 17, top 12, model 11, agree 11, startup 9, lag 4, pump 2.5, ring 2, the core's ring 1.6, the skew detect 0.7 and leak 0.4. The three planted faults of coldstart took 13.5 CPU-minutes more, so the whole run stays near 110 CPU-minutes, under 150. The earlier clean-clone run at e81d93e, before the model and agree benches, took 634 s.
 
 ## Open items
 
