@@ -308,4 +308,4 @@ Items not met
 - The detector's supply at ff_hot is 28.6 nA with READY low, above the aim of 10 nA.
 - The stretch row for start-up at 250 mV misses at ss_cold with 178.8 ms on the model.
 
-All but the last come from one cause, the detector's single boost node serving both edges, and five recorded attempts at a detector with each edge armed on its own are kept with the design failures.
+All but the last come from one cause, the detector's single boost node serving both edges, and six recorded attempts at a detector with each edge armed on its own are kept with the design failures.

@@ -225,7 +225,7 @@ Detector with each edge armed on its own
 ----------------------------------------
 
 Symptom
-   The detector misses the rows that judge its history. At ss_cold READY does not fall above 0.45 V after the detect ramp turns 30 mV above the rising threshold, and in the closed loop at 400 mV the rise level climbs from cycle to cycle (drift 28.4 mV at tt and 44.1 mV at ss_cold). Five attempts at a detector whose edges are each armed on their own were run and none landed. The detector is unchanged.
+   The detector misses the rows that judge its history. At ss_cold READY does not fall above 0.45 V after the detect ramp turns 30 mV above the rising threshold, and in the closed loop at 400 mV the rise level climbs from cycle to cycle (drift 28.4 mV at tt and 44.1 mV at ss_cold). Six attempts at a detector whose edges are each armed on their own were run and none landed. The detector is unchanged.
 
 Cause
    The landed cause is the shared boost node (see "Falling threshold at ss_cold depends on where the ramp turns"). The attempts failed for the reasons below, each shown in scratch copies of the detect bench (schematic detector, 100 V/s with the turns at 1.0 V and 30 mV above the rising threshold, and a 10 V/s ramp for the lag) and of the top bench (extracted core).
@@ -236,8 +236,10 @@ Cause
    4. The landed shared node with only the follower added. The follower holds the node above the falling boost's conduction, so at ss_cold the 1.0 V turn gave 125 and 187 mV of hysteresis (0.3/2 and 1/0.5 um feed) and the rise again moved by +24.8 mV with the weaker feed.
    5. Arming currents taken as a fixed fraction of the zero-Vgs tail (a 1/10 um zero-Vgs NMOS, 11 pA at ss_cold, into a PMOS mirror and a replica stack of two 2/0.13 um diodes), a follower with an unmirrored 1/10 um bleeder on NB, the falling boost on its own 0.22 pF node with its common-gate device on the replica, and an offset sink (4.4/0.13 um, 2.2 times the falling node's diode against a copy of 2) that keeps the standing current out of the tail and of a 1.5 times pull-up into O1. In ``signoff run`` of a scratch copy it met every detect and lag row at the three corners with its nominal figures: hysteresis 91.4, 81.4 and 67.9 mV and after the low turn 91.2, 102.3 and 68.0 mV at tt, ss_cold and ff_hot, rise again -1.35 mV at ss_cold, lags at most 15.1 mV rising (ss_cold) and 19.4 mV falling (tt), and the skewed corners within their rows. Its supply with READY high rose to 1.77 nA at tt and 41.5 nA at ff_hot (1.32 and 32.4 nA landed), and 0.19 nA at 0.9 V at ss_cold. In scratch copies of the top bench at 400 mV the peaks of cycles 2 and 3 were 0.813 and 0.826 V at tt and 0.818 and 0.826 V at ss_cold (drift 13.4 and 7.9 mV). It did not land. Under the 30 mismatch samples at ss_cold the hysteresis after the 1.0 V turn spread from -122.6 to 139.5 mV and after the low turn from 50.9 to 152.7 mV (mean and three sigma 31 to 170 mV). The offset's margin of 10 % is smaller than the current mismatch of its 0.13 um devices estimated from their area (about 25 % sigma), but no run isolated a cause. The same devices at 1 um length, with margins of 2.4 and 2.6, lost the falling edge at ss_cold altogether (no fall above 0.45 V in 29 of 30 samples). Wider 0.13 um devices (4 against 9.6 um, 8 against 19.2 and 20.8 um) kept a sigma of 22 to 31 mV after the low turn and 42 to 49 mV after the 1.0 V turn at ss_cold, so the offset pair alone does not set the spread. A 0.21 pF falling capacitor moved the drift at ss_cold from 8 to 25 mV. Sample 7 at ff_hot stopped with "timestep too small" at the second rise, which a tighter abstol and vntol in a scratch copy of the bench carried through.
 
+   6. Attempt 5 with its mismatch traced. A series gate source of one sigma of VT on one device at a time, at ss_cold with nominal models, moved the hysteresis after the 1.0 V and the low turn by about 21 and 10 mV for each of the two 0.5/0.13 um devices that mirror the falling boost into O1's pull-up (xnbf and xno, 15.3 mV of sigma), and by 6 mV or less for every other device. The tap's 2/9 ratio multiplies their offset on VOUT. Longer devices there leak more at ff_hot, where the kit's reverse short-channel effect gives a 1/1 um NMOS 4.8 nA at zero Vgs against 0.56 nA at 1/0.13 um, and moved the rise at ff_hot to 0.935 V. Every device gated by NBF was therefore made two 0.13 um devices in series at twice the width, and the common-gate device 2 um wide. In 30 samples at ss_cold the hysteresis after the low turn was then 77.2 to 135.5 mV (mean and three sigma 68.4 to 143.8 mV, within its row) and after the 1.0 V turn 67.0 to 131.4 mV. Nominally it gave 92.3, 102.3 and 67.7 mV after the low turn at tt, ss_cold and ff_hot, but its supply with READY high rose to 1.92 nA at tt (limit 1.5 nA), its falling lag at tt was 19.78 mV (limit 20), and one of 30 samples at ff_hot stopped with "timestep too small". The skewed corners, the closed loop and the drift were not run, so it did not land.
+
 Fix
-   Open. Attempts 1, 2 and 5 show that arming each edge on its own removes the history at the nominal corners. Attempt 1 needed a bias of about 0.3 to 0.4 nA at ss_cold that also keeps the PMOS mirror above about 0.1 V of source-gate voltage at ff_hot, with a reference that restarts below the rising threshold after a dip. Attempt 5 needs an offset that holds under mismatch without slowing the falling node. The rows hyst_low, hyst_low_mismatch, rise_again, drift and hyst_low_skew stay in the pending list with these attempts.
+   Open. Attempts 1, 2, 5 and 6 show that arming each edge on its own removes the history at the nominal corners. Attempt 1 needed a bias of about 0.3 to 0.4 nA at ss_cold that also keeps the PMOS mirror above about 0.1 V of source-gate voltage at ff_hot, with a reference that restarts below the rising threshold after a dip. Attempt 6 holds attempt 5's offset under mismatch at ss_cold by stacking the NBF devices, and needs its supply at tt brought back under 1.5 nA and the closed loop run. The rows hyst_low, hyst_low_mismatch, rise_again, drift and hyst_low_skew stay in the pending list with these attempts.
 
 Planted detector fault voided by the low-turn pass
 --------------------------------------------------

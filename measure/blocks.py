@@ -16,7 +16,8 @@ DETECT_DECK = ROOT / "benches" / "model_detect.sp"
 # isolbox's n-well diode, whose model is for reverse bias only, and ngspice stops
 LEVELS = [0.1, 0.3, 0.5, 0.65, 0.75, 0.85, 0.925, 1.0]
 # periods on each level: a ramp of half a period, settling, then whole periods averaged
-# 10 periods leave the pump 1 to 2 % short of a 25-period hold at tt and ff_hot and 5 % at ss_cold
+# ten settling periods read the pump up to 2 % low at tt and 3.5 % at ss_cold against twenty, which
+# would double the run
 SETTLE_PERIODS = 10
 AVERAGE_PERIODS = 3
 PROBE_RISES = 4
@@ -199,7 +200,7 @@ def rising_ramps(runner):
     for index, slope in enumerate(SLOPES):
         rate = slope * 1e6
         finish = TOP / rate
-        # 0.5 mV of ramp a step, at most 10 us: 0.5 us steps moved the trip level by 0.04 mV at 0.1 V/ms
+        # 0.5 mV of ramp a step, at most 10 us: 0.5 us steps moved the trip level by 0.04 mV or less
         limit = min(0.5e-3 / rate, 10e-6)
         columns = runner(DETECT_DECK, f"model_rise_{index}", {
             "drive": pwl([(0.0, 0.0), (finish, TOP)]), "source_ohm": "100", "stop": "stop when v(high) > 0",

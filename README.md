@@ -139,4 +139,4 @@ model/coldstart.sv is a real-number SystemVerilog model of the start-up, run in 
 
 signoff/pending lists every row that is not met yet, with its best figure. The stretch row for start-up at 250 mV misses at ss_cold with 178.8 ms on the model, because the pump's net current at 0.75 V there (0.63 nA) barely exceeds the 0.5 nA load; a stretch row gates nothing, so it stands in the list under the project's own key.
 
-The detector's history is the open design item. Its single boost node serves both edges, so at ss_cold READY does not fall above 0.45 V when the detect ramp turns 30 mV above the rising threshold, and its rising boost is not re-armed after a hold, so at 400 mV the closed loop's rise level climbs from cycle to cycle. The rows hyst_low, hyst_low_mismatch, rise_again, drift and hyst_low_skew that judge this are printed and stand in the pending list with their figures. Five attempts at a detector with each edge armed on its own are recorded in the design failures. Two of them removed the history at the nominal corners, but the self-biased reference of one did not restart below the rising threshold after a dip and made the ff_hot edge stop ngspice, and the offset that the other needs did not hold under mismatch at ss_cold, so the landed detector is unchanged. Its bias is still zero-Vgs leakage, above the aim of 10 nA at ff_hot. The design review findings with their runs and the design failures met so far are kept under doc/.
+The detector's history is the open design item. Its single boost node serves both edges, so at ss_cold READY does not fall above 0.45 V when the detect ramp turns 30 mV above the rising threshold, and its rising boost is not re-armed after a hold, so at 400 mV the closed loop's rise level climbs from cycle to cycle. The rows hyst_low, hyst_low_mismatch, rise_again, drift and hyst_low_skew that judge this are printed and stand in the pending list with their figures. Six attempts at a detector with each edge armed on its own are recorded in the design failures. Two of them removed the history at the nominal corners, but the self-biased reference of one did not restart below the rising threshold after a dip and made the ff_hot edge stop ngspice, and the offset that the other needs did not hold under mismatch at ss_cold, so the landed detector is unchanged. Its bias is still zero-Vgs leakage, above the aim of 10 nA at ff_hot. The design review findings with their runs and the design failures met so far are kept under doc/.
