@@ -50,7 +50,7 @@ Cold start
    With VIN applied and every node at 0 V, the ring starts within a few of its periods and the pump charges VOUT. The detector holds READY low from VOUT = 0 V, so READY cannot stall the ring on the way up. READY rises when VOUT passes the rising threshold, after the detector's delay at VOUT's slope.
 
 Hold bursts
-   With READY high the ring is stopped and both phases are low. VOUT droops on the converter bias and the detector's own supply until READY falls at the falling threshold, and the ring restarts. The pump therefore charges in bursts between the two thresholds.
+   With READY high the ring is stopped and both phases are low. VOUT droops on the converter bias and the detector's own supply until READY falls at the falling threshold, and the ring restarts. The pump therefore charges in bursts between the two thresholds. The rise level carries the detector's delay at the pump's slope and climbs over the first cycles after start-up, so the burst window is wider than the hysteresis in the table.
 
 Input removed
    With VIN at 0 V the ring stops, and the stored charge serves the load through the pump's reverse leakage only.
@@ -92,11 +92,11 @@ Figures are from ``signoff run signoff/coldstart.toml`` at commit 5a7dfeb (spec/
      - ms
      - 300 mV, from the input edge, transistors (startup bench)
    * - Start-up, 0 V to READY at 250 mV
-     - 1.48
+     -
      - 2.38
-     - 178.8
+     - not met
      - ms
-     - model; ss_cold misses the stretch limit of 30 ms
+     - model at tt; the stretch limit of 30 ms is missed at ss_cold (178.8 ms, model) and at ff_hot, where READY does not rise on transistors (see Start-up against input and load)
    * - Model against transistors, 0.5 V preset to READY
      - 2.86
      -
@@ -144,13 +144,13 @@ Figures are from ``signoff run signoff/coldstart.toml`` at commit 5a7dfeb (spec/
      - 7.49
      - 9.16
      - % of period
-     - transistors; mean - 3 sigma of 20 samples at least 4.30 % (specification: at least 2 %)
+     - between 50 % crossings of PH1 and PH2 at the pump (at 10 % of VIN the phases overlap), transistors; mean - 3 sigma of 20 samples at least 4.30 % (specification: at least 2 %)
    * - Peak VOUT at 400 mV
      - 0.875
      -
      - 0.932
      - V
-     - closed loop from a 0.5 V preset, transistors (specification: at most 1.2 V at ff_hot)
+     - closed loop from a 0.5 V preset, at the third READY rise, transistors; at tt and ss_cold the peak rises further over the following cycles (specification: at most 1.2 V at ff_hot)
    * - Hold-state input power
      -
      - 7.18
@@ -183,7 +183,7 @@ Start-up against input and load
 
 ``make sweep`` runs the model bench at each corner for an input of 250, 300, 350 and 400 mV, then the model for a load of 0.5, 1, 2 and 5 nA, and writes doc/startup_sweep.csv and the plot above. Both name the commit that made them. The model takes its pump current at held output levels, its ring period, its detector thresholds, current, capacitance and delay from the block runs of each corner and input, so every point is a model figure.
 
-The sweep at be22518 met 30 ms at every corner at 300 mV and above with loads up to 2 nA. The worst points are where READY never rose within the model's 1000 ms limit: ss_cold at 250 mV with 1 nA and more and at 300 mV with 5 nA, where the pump's net current near the rising threshold (0.63 and 3.2 nA) is below the load, and ff_hot at 250 mV with 1 nA and more, where the pump (27.9 nA at the threshold) barely exceeds the detector's own 27.1 nA. The slowest points that rose are ss_cold at 250 mV and 0.5 nA (178.8 ms) and at 300 mV and 2 nA (10.8 ms).
+The sweep at be22518 met 30 ms at every corner at 300 mV and above with loads up to 2 nA. The worst points are where READY never rose within the model's 1000 ms limit: ss_cold at 250 mV with 1 nA and more and at 300 mV with 5 nA, where the pump's net current near the rising threshold (0.63 and 3.2 nA) is below the load, and ff_hot at 250 mV with 1 nA and more, where the pump (27.9 nA at the threshold) barely exceeds the detector's own 27.1 nA. The slowest points that rose are ss_cold at 250 mV and 0.5 nA (178.8 ms) and at 300 mV and 2 nA (10.8 ms). The transistors do not bear out the model's 1.48 ms at ff_hot, 250 mV and 0.5 nA. On them (the startup deck with its input at 250 mV, run outside sign-off) VOUT settles below the rising threshold and READY does not rise, so the stretch row misses at ff_hot as well as at ss_cold. No sign-off bench runs the transistors at 250 mV.
 
 .. list-table:: Start-up from 0 V, model, 0.5 nA load (ms)
    :header-rows: 1
@@ -195,7 +195,7 @@ The sweep at be22518 met 30 ms at every corner at 300 mV and above with loads up
    * - 250 mV
      - 2.38
      - 178.8
-     - 1.48
+     - 1.48 (no READY on transistors)
    * - 300 mV
      - 0.674
      - 5.33
@@ -304,8 +304,8 @@ Items not met
 
 - The hysteresis after a turn 30 mV above the rising threshold (hyst_low) and its mismatch samples print no figure at ss_cold, because READY does not fall above 0.45 V. At sf_cold it is 154.3 mV against at most 150 mV.
 - The second rise after a dip (rise_again) is not reached at ss_cold.
-- The closed loop's drift at 400 mV is 28.4 mV at tt and 44.1 mV at ss_cold, against at most 20 mV.
+- The closed loop's rise level climbs from cycle to cycle at 300 and 400 mV. The drift row, the larger of the third peak's change from the second and the second fall level's change from the first, is 28.4 mV at tt and 44.1 mV at ss_cold at 400 mV, against at most 20 mV.
 - The detector's supply at ff_hot is 28.6 nA with READY low, above the aim of 10 nA.
-- The stretch row for start-up at 250 mV misses at ss_cold with 178.8 ms on the model.
+- The stretch row for start-up at 250 mV misses at ss_cold with 178.8 ms on the model, and at ff_hot, where READY does not rise on transistors.
 
 All but the last come from one cause, the detector's single boost node serving both edges, and six recorded attempts at a detector with each edge armed on its own are kept with the design failures.

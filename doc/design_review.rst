@@ -202,3 +202,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - READY stuck low, overvoltage
      - The detect ramp dips to 0.3 V and rises again, with a row on rise_again_mv. The reference of attempt 2 restarted only at 0.727 V at ss_cold after a dip to 0.3 V.
      - Run at e81d93e: rise_again 0.002 mV at tt, -0.0001 mV at ff_hot; at ss_cold no second rise before the turn, pending.
+   * - DR-37
+     - The 250 mV stretch row is judged on the model only, and on transistors at ff_hot VOUT settles below the rising threshold.
+     - stretch row
+     - None. The documents call it missed.
+     - No bench runs transistors at 250 mV.

@@ -20,10 +20,10 @@ Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff
 |---|---|---|---|---|---|
 | READY cycles after the first rise, from a 0.5 V preset | top | at least 2 | 2 | 2 | 2 |
 | READY rises that start no cycle | top | 0 | 0 | 0 | 0 |
-| peak VOUT (V) | top | at most 1.2 | 0.779 | 0.718 | 0.932 |
-| peak VOUT at 400 mV (V) | top | at most 1.2 | 0.875 | 0.887 | 0.932 |
-| largest device voltage (V) | top | at most 1.32 | 0.779 | 0.718 | 0.937 |
-| largest device voltage at 400 mV (V) | top | at most 1.32 | 0.875 | 0.887 | 0.937 |
+| peak VOUT, at the third READY rise (V) | top | at most 1.2 | 0.779 | 0.718 | 0.932 |
+| peak VOUT at 400 mV, at the third READY rise (V) | top | at most 1.2 | 0.875 | 0.887 | 0.932 |
+| largest device voltage, at the third READY rise (V) | top | at most 1.32 | 0.779 | 0.718 | 0.937 |
+| largest device voltage at 400 mV, at the third READY rise (V) | top | at most 1.32 | 0.875 | 0.887 | 0.937 |
 | hold power, first to third counted READY rise (nW) | top | at most 15 at tt | 7.18 | | |
 | VOUT peak of cycles 1, 2, 3 at 400 mV (V) | top | | 0.804, 0.847, 0.875 | 0.791, 0.843, 0.887 | 0.932, 0.907, 0.902 |
 | drift, 300 mV (mV) | top | at most 20 | 13.3 | 6.9 | 2.1 |
@@ -33,9 +33,9 @@ Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff
 | input edge to READY from 0 V (ms) | startup | at most 30 | 0.725 | 5.67 | 0.292 (300 mV) |
 | highest READY before its rise, 300 mV (mV) | startup | at most 30 | 7.65 | 7.52 | 4.65 |
 | highest READY before its rise, 400 mV (mV) | startup | at most 30 | 12.4 | 10.8 | 8.73 |
-| peak VOUT from 0 V at 400 mV (V) | startup | at most 1.2 | 0.791 | 0.747 | 0.910 |
+| peak VOUT from 0 V at 400 mV, first READY cycle (V) | startup | at most 1.2 | 0.791 | 0.747 | 0.910 |
 | net pump current at 0.9 V, 300 mV (nA) | pump | at least 1.5 | 19.1 | 2.37 | 26.1 |
-| non-overlap gap (%) | phase | at least 2 | 7.49 | 9.16 | 4.62 |
+| non-overlap gap between 50 % crossings of PH1 and PH2 at the pump (%); at 10 % of VIN the phases overlap | phase | at least 2 | 7.49 | 9.16 | 4.62 |
 | non-overlap gap, mean - 3 sigma of 20 samples (%) | phase | at least 2 | 6.05 | 6.38 | 4.30 |
 | ring frequency ratio, STOP at 30 mV | ring | at least 0.9 | 1.0011 | 0.9999 | 1.0012 |
 | READY rising threshold (V) | detect | 0.6 to 0.9 | 0.724 | 0.676 | 0.828 |
@@ -49,8 +49,10 @@ Every figure below is from one clean-clone run of .ci/run (`make test`: `signoff
 | lag at 100 V/s, rising and falling (mV) | lag | at most 20 | 10.5, 7.5 | 16.1, 16.9 | 2.7, 2.3 |
 | core leakage, STOP high (nA) | leak | at most 10 at tt | 4.58 | | |
 | start-up time from 0 V, model (ms) | model | at most 30 | 0.674 | 5.33 | 0.266 |
-| start-up time from 0 V at 250 mV, model (ms) | model | stretch, at most 30 | 2.38 | 178.8 (missed) | 1.48 |
+| start-up time from 0 V at 250 mV, model (ms) | model | stretch, at most 30 | 2.38 | 178.8 (missed) | 1.48 on the model, not borne out by the transistors, on which READY does not rise (missed) |
 | model against transistors from a 0.5 V preset (%) | agree | at most 15 | 2.86 | 3.36 | 8.46 (400 mV) |
+
+The top bench stops once VOUT has peaked after the third READY rise, and its peaks and device voltages are read up to there. At tt and ss_cold the rise level is still climbing then, at 300 mV as at 400 mV, so the peak rises further over the following cycles. No bench of the project runs the loop on until the peak settles.
 
 At the skewed corners (coldstart-skew, 300 mV at 0 C and 400 mV at 70 C) the rising threshold is 0.667 (sf_cold), 0.801 (sf_hot), 0.672 (fs_cold) and 0.826 V (fs_hot), the hysteresis 92, 69, 91 and 72 mV, and the hysteresis after the low turn 154.3 (above its 150 mV limit, pending), 76.4, 112.1 and 72.0 mV.
 
@@ -137,6 +139,6 @@ model/coldstart.sv is a real-number SystemVerilog model of the start-up, run in 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure. The stretch row for start-up at 250 mV misses at ss_cold with 178.8 ms on the model, because the pump's net current at 0.75 V there (0.63 nA) barely exceeds the 0.5 nA load; a stretch row gates nothing, so it stands in the list under the project's own key.
+signoff/pending lists every row that is not met yet, with its best figure. The stretch row for start-up at 250 mV misses at ss_cold with 178.8 ms on the model, because the pump's net current at 0.75 V there (0.63 nA) barely exceeds the 0.5 nA load. It misses at ff_hot as well. On transistors (the startup deck with its input at 250 mV, run outside sign-off) READY does not rise at ff_hot and 250 mV, because VOUT settles below the rising threshold, so the model's 1.48 ms there is not borne out. No sign-off bench runs the transistors at 250 mV. A stretch row gates nothing, so it stands in the list under the project's own key.
 
-The detector's history is the open design item. Its single boost node serves both edges, so at ss_cold READY does not fall above 0.45 V when the detect ramp turns 30 mV above the rising threshold, and its rising boost is not re-armed after a hold, so at 400 mV the closed loop's rise level climbs from cycle to cycle. The rows hyst_low, hyst_low_mismatch, rise_again, drift and hyst_low_skew that judge this are printed and stand in the pending list with their figures. Six attempts at a detector with each edge armed on its own are recorded in the design failures. Two of them removed the history at the nominal corners, but the self-biased reference of one did not restart below the rising threshold after a dip and made the ff_hot edge stop ngspice, and the offset that the other needs did not hold under mismatch at ss_cold, so the landed detector is unchanged. Its bias is still zero-Vgs leakage, above the aim of 10 nA at ff_hot. The design review findings with their runs and the design failures met so far are kept under doc/.
+The detector's history is the open design item. Its single boost node serves both edges, so at ss_cold READY does not fall above 0.45 V when the detect ramp turns 30 mV above the rising threshold, and its rising boost is not re-armed after a hold, so at 300 and 400 mV the closed loop's rise level climbs from cycle to cycle. The rows hyst_low, hyst_low_mismatch, rise_again, drift and hyst_low_skew that judge this are printed and stand in the pending list with their figures. Six attempts at a detector with each edge armed on its own are recorded in the design failures. Two of them removed the history at the nominal corners, but the self-biased reference of one did not restart below the rising threshold after a dip and made the ff_hot edge stop ngspice, and the offset that the other needs did not hold under mismatch at ss_cold, so the landed detector is unchanged. Its bias is still zero-Vgs leakage, above the aim of 10 nA at ff_hot. The design review findings with their runs and the design failures met so far are kept under doc/.
